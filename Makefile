@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/preamp.toml
+SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
+
+.PHONY: all setup typ test check clean
+
+all: typ
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice 45 is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	@mkdir -p build && touch $@
+
+# Typical corner, every bench of the specification, mismatch samples left out
+typ: setup
+	signoff sim $(CONFIG) $(SPEC_BENCHES) --corner typ --samples 0
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+ota open loop, loop gain, noise and distortion at the 0 dB load
+
+* OPEN LOOP
+vddo vddo 0 {vdd}
+ibo vddo bo 5u
+xo_ota inpo inmo outpo outno cmo bo vddo 0 ota
+xo_cmfb outpo outno cmo bo vddo 0 cmfb
+rdcp outno inpo 1g
+rdcm outpo inmo 1g
+cacp inpo sigp 1
+cacm inmo sigm 1
+vsigp sigp 0 dc 0 ac 0.5 sin(0 1u 1k)
+vsigm sigm 0 dc 0 ac 0.5 180 sin(0 -1u 1k)
+clp outpo 0 17.5p
+cln outno 0 17.5p
+
+* LOOP AT 0 DB
+vddl vddl 0 {vdd}
+ibl vddl bl 5u
+xl_ota inpl inml outpl outnl cml bl vddl 0 ota
+xl_cmfb outpl outnl cml bl vddl 0 cmfb
+cfp outpl fbm 30p
+cfn outnl fbp 30p
+rfp outpl fbm 1g
+rfn outnl fbp 1g
+cinp fbp 0 30p
+cinm fbm 0 30p
+cadcp outpl 0 2p
+cadcn outnl 0 2p
+
+* Breaks for the voltage and current injection runs
+vbrp inpl fbp dc 0 ac 0
+vbrm inml fbm dc 0 ac 0
+ibrp 0 inpl dc 0 ac 0
+ibrm 0 inml dc 0 ac 0
+
+.control
+save outpo outno inpo inmo outpl outnl inpl inml fbp fbm vddo#branch vbrp#branch vbrm#branch
+save xo_ota.foldp xo_ota.foldn xo_ota.srcp xo_ota.tail xo_cmfb.sense xo_cmfb.vref xo_ota.vbnc xo_ota.vbpc xo_ota.vbp cmo
+
+* OPERATING POINT
+op
+let vcm = (v(outpo) + v(outno))/2
+let idd = -i(vddo)*1e6
+let verr = (vcm - v(xo_cmfb.vref))*1e3
+let vdsink = v(xo_ota.foldp)
+let vdcasc = vcm - v(xo_ota.foldp)
+let vsdtop = {vdd} - v(xo_ota.srcp)
+let vsdtail = {vdd} - v(xo_ota.tail)
+let vsgin = v(xo_ota.tail) - v(inmo)
+echo "vcm_out_v = $&vcm"
+echo "vcm_error_mv = $&verr"
+echo "idd_ua = $&idd"
+echo "vds_sink_v = $&vdsink"
+echo "vds_cascode_idle_v = $&vdcasc"
+echo "vsd_top_v = $&vsdtop"
+echo "vsd_tail_v = $&vsdtail"
+echo "vsg_input_v = $&vsgin"
+print v(cmo) v(xo_ota.vbnc) v(xo_ota.vbpc) v(xo_ota.vbp)
+
+* VOLTAGE INJECTION
+alter @vbrp[acmag] = 1
+alter @vbrm[acmag] = 1
+alter @vbrm[acphase] = 180
+ac dec 20 10 100meg
+let ad = v(outpo) - v(outno)
+meas ac a0_1k_db find vdb(ad) at=1k
+meas ac ugf_open_hz when vdb(ad)=0
+let tv = -(v(fbp) - v(fbm))/(v(inpl) - v(inml))
+
+* CURRENT INJECTION
+alter @vbrp[acmag] = 0
+alter @vbrm[acmag] = 0
+alter @ibrp[acmag] = 1
+alter @ibrm[acmag] = 1
+alter @ibrm[acphase] = 180
+ac dec 20 10 100meg
+let id = (i(vbrp) - i(vbrm))/2
+let ti = id/(1 - id)
+let tv2 = ac1.tv
+let tloop = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac ugf_hz when tdb=0
+meas ac tph_ugf find tph at=ugf_hz
+let pm = 180 + tph_ugf
+echo "pm_deg = $&pm"
+
+* NOISE, DIFFERENTIAL INPUT
+noise v(outpo,outno) vsigp dec 20 40 20k
+setplot noise2
+let vn = inoise_total*1e6
+echo "vn_ota_uvrms = $&vn"
+
+* DISTORTION, 0.2 V PEAK A SIDE
+setplot ac1
+let a1k = 10^(a0_1k_db/20)
+let amp = 0.2/a1k
+alter @vsigp[sin] = [ 0 $&amp 1k ]
+let ampn = -amp
+alter @vsigm[sin] = [ 0 $&ampn 1k ]
+tran 1u 4m 2m
+linearize v(outpo) v(outno)
+let vd = v(outpo) - v(outno)
+let c1 = mean(vd*cos(2*pi*1k*time))
+let s1 = mean(vd*sin(2*pi*1k*time))
+let c3 = mean(vd*cos(2*pi*3k*time))
+let s3 = mean(vd*sin(2*pi*3k*time))
+let pk = 2*sqrt(c1^2 + s1^2)/2
+let hd3 = 20*log10(sqrt((c3^2 + s3^2)/(c1^2 + s1^2)))
+echo "out_peak_v = $&pk"
+echo "hd3_db = $&hd3"
+.endc
+
+.end

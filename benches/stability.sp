@@ -1,0 +1,66 @@
+stability: differential step at 0 dB, and a common-mode step at every code
+.include ../circuits/preamp.spice
+
+* SUPPLY AND BIAS
+* The CM instances step their own supply by 10 mV, so their VCM_REF (0.366 VDD) steps by about 3.7 mV.
+vdd vdd 0 {vdd}
+vddcm vddcm 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd+0.01})
+vlow lo 0 0
+vhigh hi 0 {vdd}
+vhighcm hicm 0 pwl(0 {vdd} 5u {vdd} 5.01u {vdd+0.01})
+ibd vdd ibd 5u
+itd vdd itd 0.5u
+ib0 vddcm ib0 5u
+ib1 vddcm ib1 5u
+ib2 vddcm ib2 5u
+ib3 vddcm ib3 5u
+it0 vddcm it0 0.5u
+it1 vddcm it1 0.5u
+it2 vddcm it2 0.5u
+it3 vddcm it3 0.5u
+
+* MICROPHONE, 1 KOHM A LEG, 10 MV DIFFERENTIAL STEP WITH 10 NS EDGES
+vsp sp 0 pwl(0 {0.5*vdd} 5u {0.5*vdd} 5.01u {0.5*vdd+5m})
+vsn sn 0 pwl(0 {0.5*vdd} 5u {0.5*vdd} 5.01u {0.5*vdd-5m})
+vrest rest 0 {0.5*vdd}
+rspd sp idp 1k
+rsnd sn idn 1k
+rsp0 rest i0p 1k
+rsn0 rest i0n 1k
+rsp1 rest i1p 1k
+rsn1 rest i1n 1k
+rsp2 rest i2p 1k
+rsn2 rest i2n 1k
+rsp3 rest i3p 1k
+rsn3 rest i3n 1k
+
+* INSTANCES, 2 PF ADC LOAD
+xd idp idn odp odn lo lo ibd itd vdd 0 preamp
+x0 i0p i0n o0p o0n lo lo ib0 it0 vddcm 0 preamp
+x1 i1p i1n o1p o1n hicm lo ib1 it1 vddcm 0 preamp
+x2 i2p i2n o2p o2n lo hicm ib2 it2 vddcm 0 preamp
+x3 i3p i3n o3p o3n hicm hicm ib3 it3 vddcm 0 preamp
+cdp odp 0 2p
+cdn odn 0 2p
+c0p o0p 0 2p
+c0n o0n 0 2p
+c1p o1p 0 2p
+c1n o1n 0 2p
+c2p o2p 0 2p
+c2n o2n 0 2p
+c3p o3p 0 2p
+c3n o3n 0 2p
+
+.control
+save odp odn o0p o0n o1p o1n o2p o2n o3p o3n
+tran 10n 35u 0 10n
+let diff = v(odp) - v(odn)
+let cm0 = (v(o0p) + v(o0n)) / 2
+let cm1 = (v(o1p) + v(o1n)) / 2
+let cm2 = (v(o2p) + v(o2n)) / 2
+let cm3 = (v(o3p) + v(o3n)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata stability.dat diff cm0 cm1 cm2 cm3
+.endc
+.end

@@ -1,0 +1,33 @@
+startup: power-up from 0 V at 15.6 dB gain, 10 us supply ramp
+.include ../circuits/preamp.spice
+
+* SUPPLY, BIAS AND GAIN PINS RAMP TOGETHER
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vgain g 0 dc {vdd} pwl(0 0 10u {vdd})
+ibias vdd ibias dc 5u pwl(0 0 10u 5u)
+itune vdd itune dc 0.5u pwl(0 0 10u 0.5u)
+
+* MICROPHONE AT REST
+vsp sp 0 dc {0.5*vdd} pwl(0 0 10u {0.5*vdd})
+vsn sn 0 dc {0.5*vdd} pwl(0 0 10u {0.5*vdd})
+rsp sp inp 1k
+rsn sn inn 1k
+
+* DEVICE UNDER TEST, 2 PF ADC LOAD
+xdut inp inn outp outn g g ibias itune vdd 0 preamp
+cop outp 0 2p
+con outn 0 2p
+
+.control
+* The intended operating point: the same circuit, corner and code, solved at full supply.
+op
+let target_p = v(outp)
+let target_n = v(outn)
+echo "$&target_p,$&target_n" > startup_target.txt
+save outp outn
+tran 20u 200m 0 20u uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,63 @@
+.subckt capbank outp outn sump sumn g0 g1 g0b g1b vdd vss
+
+* GAIN DECODE
+xpd0 g0 vdd vss vss sg13_lv_nmos w=0.15u l=150u   ; weak pull-down, about 0.1 uA
+xpd1 g1 vdd vss vss sg13_lv_nmos w=0.15u l=150u
+xinv0n g0b g0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv0p g0b g0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv1n g1b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv1p g1b g1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwg0b g0b vss cparasitic c=20f
+xwg1b g1b vss cparasitic c=20f
+
+* FEEDBACK GROUPS, OUTP SIDE
+xcfap1 topap outp cap_cmim w=40.8u l=40.8u   ; unit Cu = 2.5 pF, top plate on the switch
+xcfap2 topap outp cap_cmim w=40.8u l=40.8u
+xsapn topap vdd sump vss sg13_lv_nmos w=10u l=0.13u   ; A always closed, for equal parasitics
+xsapp topap vss sump vdd sg13_lv_pmos w=10u l=0.13u
+xwtap topap vss cparasitic c=10f   ; top plates, 5 fF a unit
+xcfbp1 topbp outp cap_cmim w=40.8u l=40.8u
+xcfbp2 topbp outp cap_cmim w=40.8u l=40.8u
+xcfbp3 topbp outp cap_cmim w=40.8u l=40.8u
+xcfbp4 topbp outp cap_cmim w=40.8u l=40.8u
+xsbpn topbp g0b sump vss sg13_lv_nmos w=10u l=0.13u   ; 365 ohm at ss 0 C
+xsbpp topbp g0 sump vdd sg13_lv_pmos w=10u l=0.13u
+xwtbp topbp vss cparasitic c=20f
+xcfcp1 topcp outp cap_cmim w=40.8u l=40.8u
+xcfcp2 topcp outp cap_cmim w=40.8u l=40.8u
+xcfcp3 topcp outp cap_cmim w=40.8u l=40.8u
+xcfcp4 topcp outp cap_cmim w=40.8u l=40.8u
+xcfcp5 topcp outp cap_cmim w=40.8u l=40.8u
+xcfcp6 topcp outp cap_cmim w=40.8u l=40.8u
+xscpn topcp g1b sump vss sg13_lv_nmos w=10u l=0.13u
+xscpp topcp g1 sump vdd sg13_lv_pmos w=10u l=0.13u
+xwtcp topcp vss cparasitic c=30f
+xwbp outp vss cparasitic c=240f   ; bottom plates, 20 fF a unit
+xwsp sump vss cparasitic c=30f
+
+* FEEDBACK GROUPS, OUTN SIDE
+xcfan1 topan outn cap_cmim w=40.8u l=40.8u
+xcfan2 topan outn cap_cmim w=40.8u l=40.8u
+xsann topan vdd sumn vss sg13_lv_nmos w=10u l=0.13u   ; A always closed, for equal parasitics
+xsanp topan vss sumn vdd sg13_lv_pmos w=10u l=0.13u
+xwtan topan vss cparasitic c=10f
+xcfbn1 topbn outn cap_cmim w=40.8u l=40.8u
+xcfbn2 topbn outn cap_cmim w=40.8u l=40.8u
+xcfbn3 topbn outn cap_cmim w=40.8u l=40.8u
+xcfbn4 topbn outn cap_cmim w=40.8u l=40.8u
+xsbnn topbn g0b sumn vss sg13_lv_nmos w=10u l=0.13u
+xsbnp topbn g0 sumn vdd sg13_lv_pmos w=10u l=0.13u
+xwtbn topbn vss cparasitic c=20f
+xcfcn1 topcn outn cap_cmim w=40.8u l=40.8u
+xcfcn2 topcn outn cap_cmim w=40.8u l=40.8u
+xcfcn3 topcn outn cap_cmim w=40.8u l=40.8u
+xcfcn4 topcn outn cap_cmim w=40.8u l=40.8u
+xcfcn5 topcn outn cap_cmim w=40.8u l=40.8u
+xcfcn6 topcn outn cap_cmim w=40.8u l=40.8u
+xscnn topcn g1b sumn vss sg13_lv_nmos w=10u l=0.13u
+xscnp topcn g1 sumn vdd sg13_lv_pmos w=10u l=0.13u
+xwtcn topcn vss cparasitic c=30f
+xwbn outn vss cparasitic c=240f   ; bottom plates, 20 fF a unit
+xwsn sumn vss cparasitic c=30f
+
+.ends capbank

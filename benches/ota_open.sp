@@ -1,16 +1,19 @@
 ota open loop, loop gain, noise and distortion at the 0 dB load
 
 * OPEN LOOP
+* The inputs follow the opposite outputs below 1 nHz only, through buffers that also take the gate leakage.
 vddo vddo 0 {vdd}
 ibo vddo bo 5u
 xo_ota inpo inmo outpo outno cmo bo vddo 0 ota
 xo_cmfb outpo outno cmo bo vddo 0 cmfb
-rdcp outno inpo 1g
-rdcm outpo inmo 1g
-cacp inpo sigp 1
-cacm inmo sigm 1
-vsigp sigp 0 dc 0 ac 0.5 sin(0 1u 1k)
-vsigm sigm 0 dc 0 ac 0.5 180 sin(0 -1u 1k)
+rlpp outno fbop 1g
+rlpm outpo fbom 1g
+clpp fbop 0 1
+clpm fbom 0 1
+ebufp bufp 0 fbop 0 1
+ebufm bufm 0 fbom 0 1
+vsigp inpo bufp dc 0 ac 0.5 sin(0 1u 1k)
+vsigm inmo bufm dc 0 ac 0.5 180 sin(0 -1u 1k)
 clp outpo 0 17.5p
 cln outno 0 17.5p
 
@@ -21,23 +24,20 @@ xl_ota inpl inml outpl outnl cml bl vddl 0 ota
 xl_cmfb outpl outnl cml bl vddl 0 cmfb
 cfp outpl fbm 30p
 cfn outnl fbp 30p
-rfp outpl fbm 1g
-rfn outnl fbp 1g
+rfp outpl fbm 133meg
+rfn outnl fbp 133meg
 cinp fbp 0 30p
 cinm fbm 0 30p
 cadcp outpl 0 2p
 cadcn outnl 0 2p
 
-* Breaks for the voltage and current injection runs
+* LOOP BREAKS
 vbrp inpl fbp dc 0 ac 0
 vbrm inml fbm dc 0 ac 0
 ibrp 0 inpl dc 0 ac 0
 ibrm 0 inml dc 0 ac 0
 
 .control
-save outpo outno inpo inmo outpl outnl inpl inml fbp fbm vddo#branch vbrp#branch vbrm#branch
-save xo_ota.foldp xo_ota.foldn xo_ota.srcp xo_ota.tail xo_cmfb.sense xo_cmfb.vref xo_ota.vbnc xo_ota.vbpc xo_ota.vbp cmo
-
 * OPERATING POINT
 op
 let vcm = (v(outpo) + v(outno))/2
@@ -45,8 +45,8 @@ let idd = -i(vddo)*1e6
 let verr = (vcm - v(xo_cmfb.vref))*1e3
 let vdsink = v(xo_ota.foldp)
 let vdcasc = vcm - v(xo_ota.foldp)
-let vsdtop = {vdd} - v(xo_ota.srcp)
-let vsdtail = {vdd} - v(xo_ota.tail)
+let vsdtop = v(vddo) - v(xo_ota.srcp)
+let vsdtail = v(vddo) - v(xo_ota.tail)
 let vsgin = v(xo_ota.tail) - v(inmo)
 echo "vcm_out_v = $&vcm"
 echo "vcm_error_mv = $&verr"
@@ -56,7 +56,6 @@ echo "vds_cascode_idle_v = $&vdcasc"
 echo "vsd_top_v = $&vsdtop"
 echo "vsd_tail_v = $&vsdtail"
 echo "vsg_input_v = $&vsgin"
-print v(cmo) v(xo_ota.vbnc) v(xo_ota.vbpc) v(xo_ota.vbp)
 
 * VOLTAGE INJECTION
 alter @vbrp[acmag] = 1
@@ -88,7 +87,6 @@ echo "pm_deg = $&pm"
 
 * NOISE, DIFFERENTIAL INPUT
 noise v(outpo,outno) vsigp dec 20 40 20k
-setplot noise2
 let vn = inoise_total*1e6
 echo "vn_ota_uvrms = $&vn"
 
@@ -99,6 +97,7 @@ let amp = 0.2/a1k
 alter @vsigp[sin] = [ 0 $&amp 1k ]
 let ampn = -amp
 alter @vsigm[sin] = [ 0 $&ampn 1k ]
+save outpo outno
 tran 1u 4m 2m
 linearize v(outpo) v(outno)
 let vd = v(outpo) - v(outno)

@@ -22,6 +22,7 @@ xcfbp3 topbp outp cap_cmim w=40.8u l=40.8u
 xcfbp4 topbp outp cap_cmim w=40.8u l=40.8u
 xsbpn topbp g0b sump vss sg13_lv_nmos w=10u l=0.13u   ; 365 ohm at ss 0 C
 xsbpp topbp g0 sump vdd sg13_lv_pmos w=10u l=0.13u
+xkbp topbp g0 outp vss sg13_lv_nmos w=0.15u l=10u   ; parks the open group on its output, long for low leakage
 xwtbp topbp vss cparasitic c=20f
 xcfcp1 topcp outp cap_cmim w=40.8u l=40.8u
 xcfcp2 topcp outp cap_cmim w=40.8u l=40.8u
@@ -31,6 +32,7 @@ xcfcp5 topcp outp cap_cmim w=40.8u l=40.8u
 xcfcp6 topcp outp cap_cmim w=40.8u l=40.8u
 xscpn topcp g1b sump vss sg13_lv_nmos w=10u l=0.13u
 xscpp topcp g1 sump vdd sg13_lv_pmos w=10u l=0.13u
+xkcp topcp g1 outp vss sg13_lv_nmos w=0.15u l=10u
 xwtcp topcp vss cparasitic c=30f
 xwbp outp vss cparasitic c=240f   ; bottom plates, 20 fF a unit
 xwsp sump vss cparasitic c=30f
@@ -47,6 +49,7 @@ xcfbn3 topbn outn cap_cmim w=40.8u l=40.8u
 xcfbn4 topbn outn cap_cmim w=40.8u l=40.8u
 xsbnn topbn g0b sumn vss sg13_lv_nmos w=10u l=0.13u
 xsbnp topbn g0 sumn vdd sg13_lv_pmos w=10u l=0.13u
+xkbn topbn g0 outn vss sg13_lv_nmos w=0.15u l=10u
 xwtbn topbn vss cparasitic c=20f
 xcfcn1 topcn outn cap_cmim w=40.8u l=40.8u
 xcfcn2 topcn outn cap_cmim w=40.8u l=40.8u
@@ -56,6 +59,7 @@ xcfcn5 topcn outn cap_cmim w=40.8u l=40.8u
 xcfcn6 topcn outn cap_cmim w=40.8u l=40.8u
 xscnn topcn g1b sumn vss sg13_lv_nmos w=10u l=0.13u
 xscnp topcn g1 sumn vdd sg13_lv_pmos w=10u l=0.13u
+xkcn topcn g1 outn vss sg13_lv_nmos w=0.15u l=10u
 xwtcn topcn vss cparasitic c=30f
 xwbn outn vss cparasitic c=240f   ; bottom plates, 20 fF a unit
 xwsn sumn vss cparasitic c=30f

@@ -1,0 +1,41 @@
+.subckt cmfb outp outn cmfb ibias vdd vss
+
+* SENSE
+xrsp1 outp rsp1 vss rhigh w=0.5u l=1015u  ; four segments, 12 MOhm a side
+xrsp2 rsp1 rsp2 vss rhigh w=0.5u l=1015u
+xrsp3 rsp2 rsp3 vss rhigh w=0.5u l=1015u
+xrsp4 rsp3 sense vss rhigh w=0.5u l=1015u
+xrsn1 outn rsn1 vss rhigh w=0.5u l=1015u
+xrsn2 rsn1 rsn2 vss rhigh w=0.5u l=1015u
+xrsn3 rsn2 rsn3 vss rhigh w=0.5u l=1015u
+xrsn4 rsn3 sense vss rhigh w=0.5u l=1015u
+xcbp sense outp cap_cmim w=44.7u l=44.7u  ; 3 pF, well above the sense node load
+xcbn sense outn cap_cmim w=44.7u l=44.7u
+
+* REFERENCE
+xrtop vdd vref vss rhigh w=0.5u l=257.4u  ; about 1 uA
+xrbot vref vss vss rhigh w=0.5u l=148.5u  ; 0.366 VDD
+
+* TAIL BIAS
+xmft pb ibias xf vss sg13_lv_nmos w=30u l=0.5u ng=3  ; replica of the ota reference
+xmfb xf ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  ; 1 uA
+xmpd pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; same density as the ota bias
+xmtail ctail pb vdd vdd sg13_lv_pmos w=64u l=2u ng=16  ; 8 uA
+
+* ERROR AMPLIFIER
+xrds ctail ss vss rhigh w=0.5u l=6.8u  ; degeneration, sets loop gain
+xrdr ctail sr vss rhigh w=0.5u l=6.8u
+xmsense dsense sense ss ctail sg13_lv_pmos w=160u l=0.5u ng=16  ; low VSG keeps the tail saturated
+xmref cmfb vref sr ctail sg13_lv_pmos w=160u l=0.5u ng=16  ; low VSG keeps the tail saturated
+xmdst dsense dsense xs vss sg13_lv_nmos w=120u l=0.5u ng=12  ; balances the pair
+xmdsb xs dsense vss vss sg13_lv_nmos w=12u l=4u ng=4
+xmdrt cmfb cmfb xr vss sg13_lv_nmos w=120u l=0.5u ng=12  ; sink drain voltage at vfref
+xmdrb xr cmfb vss vss sg13_lv_nmos w=12u l=4u ng=4  ; 4 of 11 sink fingers
+
+* WIRE LOADS
+xcws sense vss cparasitic c=10f
+xcwbp outp vss cparasitic c=40f  ; bottom plates
+xcwbn outn vss cparasitic c=40f
+xcwc cmfb vss cparasitic c=10f
+
+.ends cmfb

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit was drawn, by reviewers who saw only the
+specification and the plan. The first review gave findings R1 to R12, whose fixes are in the
+architecture. The second gave S1 to S3. Each row names the failing case, its severity, the fix
+we took and the bench or row that covers it. "Row" means a row of the specification's limits
+judged by ``signoff run`` at every corner unless the row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS pseudo-resistor elements at slow_cold, 0 dB, negative peak: the replica gate would
+       sit near 0 V, the chain resistance rises up to 2.2 times at each peak and HD3 reaches
+       -55 dB.
+     - blocks thd100_g0
+     - NMOS elements on the common substrate. Each replica's source sits on a buffered copy of
+       the middle node, so element and replica share source potential and bulk.
+     - Row thd100_g0 at slow_cold. Bench ``prtrack_dc`` prints the least node margins at
+       slow_cold and fast_hot and the deviation from the tanh law.
+   * - R2
+     - A diode-connected nA replica sits at about 1.25 UT at fast_hot, so the element carries
+       about twice Iu and the corner moves to 76 Hz.
+     - blocks hp_g15p6
+     - The replica is saturated by construction (see S1), and every nA device that must be
+       saturated keeps at least 4 UT.
+     - Rows hp_g15p6 and hp_g15p6_mismatch at fast_hot. ``prtrack_dc`` prints sat_margin_ut.
+   * - R3
+     - ``.noise`` divides by the response that includes the high-pass roll-off, so the chain
+       gives 6.7 uV at fast_hot with Cu = 2 pF and the total reaches 10.2 uV.
+     - blocks noise_g15p6
+     - Cu = 2.5 pF and an OTA share of at most 4.5 uV. The 6 uV stretch row lies below the
+       chain's floor at this Cu and stays unmet.
+     - Row noise_g15p6 at every corner.
+   * - R4
+     - The CM load falls from 14.5 pF at 0 dB to 5.9 pF at 15.6 dB, so a CM loop checked only at
+       0 dB can ring at 15.6 dB.
+     - hides a stability_cm failure
+     - The stability bench steps the CM loop of one instance at each code and reports every one.
+     - Row stability_cm.
+   * - R5
+     - A well on each middle node makes the chain an RC line that raises the 15.6 dB gain by
+       0.16 to 0.24 dB.
+     - costs gain_g15p6 margin
+     - Elements on the substrate, middle-node capacitance N Cd below 1 % of 6 Cf.
+     - Rows gain_g15p6 and hp_g15p6.
+   * - R6
+     - With Rs of 4 MOhm the 15.6 dB loop gain at 1 kHz is 41 dB and the OTA alone gives
+       about -55 dB THD.
+     - costs thd1k_g15p6 margin
+     - Rs of at least 12 MOhm, one open-loop HD3 figure for the OTA, contributions added in
+       amplitude.
+     - Row thd1k_g15p6. Bench ``ota_open`` prints the open-loop gain at 1 kHz.
+   * - R7
+     - A code change under signal leaves a step at the output that needs 20 to 25 ms to decay.
+     - blocks function
+     - The function bench dwells 25 ms at each code and measures the last 5 ms. The datasheet
+       states the step.
+     - Rows function_typ and function.
+   * - R8
+     - VCM_REF = 0.37 VDD is 12 mV from the output_cm limit at 1.32 V.
+     - costs margin
+     - VCM_REF = 0.366 VDD and a CMFB systematic error under 10 mV.
+     - Row output_cm.
+   * - R9
+     - Two decoders of a slow or floating gain pin can disagree, giving a 10 Hz or 160 Hz corner.
+     - unsafe corner
+     - One decoder in ``capbank`` drives both cells, and weak pull-downs make a floating pin
+       select code 0.
+     - Bench ``hp`` has an instance with both pins open, printed under fc_g0_hz, so row hp_g0
+       judges it.
+   * - R10
+     - A switched nA leg leaks half its current at fast_hot.
+     - costs hp margin
+     - Legs are switched at the ITUNE level (about 83 nA) and divided down afterwards.
+     - Rows hp_* at fast_hot.
+   * - R11
+     - The summing nodes' common mode settles with R (Cin + Cf + Cp), 30 to 37 ms, so a 0.1 s
+       deck cannot show it.
+     - deck too short
+     - The start-up deck runs 0.2 s.
+     - Row startup.
+   * - R12
+     - A single-pole OTA in the model makes an explicit solver take about 10^7 steps a second.
+     - model run time
+     - An implicit solver or a quasi-static OTA.
+     - The model is not built yet, and row model_thd100 is pending.
+   * - S1
+     - An NMOS follower from the replica's drain to its gate needs 1.16 V at slow_cold and 0 dB
+       when it leaves 4 UT at fast_hot, above the 1.14 V supply.
+     - blocks tracking at signal peaks
+     - The replica's drain is folded into a PMOS cascode whose gate is on the copy of the middle
+       node. The replica's VDS is then a PMOS VSG, and an NMOS sink at the cascode's drain
+       drives the element gates.
+     - Bench ``prtrack_dc`` at slow_cold and fast_hot, codes 0 and 3.
+   * - S2
+     - The start-up row passes when the circuit powers up into a stuck state, because the final
+       values could be a rail.
+     - dead part reported as started
+     - The start-up measurement fails unless both final outputs lie within 20 mV of the
+       operating point solved for the same corner and code.
+     - Row startup, and the unit test of ``twill settle`` with a stuck final state.
+   * - S3
+     - No bench shows the replica loops' stability, and small-signal rows cannot see ringing.
+     - can hide an oscillation
+     - Bench ``prtrack_step`` steps the chain with time steps well below the loop's time
+       constant and prints the worst replica-loop overshoot at codes 0 and 3.
+     - Bench ``prtrack_step``.

@@ -38,7 +38,7 @@ alterparam amp_ip = $&amp_ip_new
 alterparam amp_bl = $&amp_bl_new
 reset
 save outp outn blp bln
-tran 10u 60m 40m 10u
+tran 10u 60m 39.5m 10u
 set wr_singlescale
 set wr_vecnames
 wrdata thd100.dat v(outp) v(outn) v(blp) v(bln)

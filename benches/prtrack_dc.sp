@@ -30,6 +30,7 @@ set lowy = 10
 set lowg = 10
 set lows = 10
 set worstleak = 0
+set worstcomp = -100
 
 foreach code 0 3
   if $code = 3
@@ -64,6 +65,10 @@ foreach code 0 3
 
 * TANH LAW
   let ideal = iu*tanh(vv/(2*nch*ut))
+  let comp = 100*(1 - (ich[last] - ich[0])/(vv[last] - vv[0])*res)
+  if comp > $worstcomp
+    set worstcomp = "$&comp"
+  end
   let j = mid + 4
   while j <= last
     let eo = 100*abs((ich[j] - ich[last-j])/(ideal[j] - ideal[last-j]) - 1)
@@ -140,6 +145,7 @@ echo "r_g0_mohm = $r0"
 echo "r_g15p6_mohm = $r3"
 echo "tanh_err_pct = $terr"
 echo "tanh_odd_err_pct = $toddw"
+echo "odd_compression_pct = $worstcomp"
 echo "x_margin_mv = $xm"
 echo "y_min_mv = $ym"
 echo "g_min_mv = $gm"

@@ -1,0 +1,151 @@
+.subckt prpair a b vbp vdd vss
+xe1 a g m vss sg13_lv_nmos w=4u l=1u ng=1   ; weak inversion at 1.5 to 9.4 nA
+xe2 b g m vss sg13_lv_nmos w=4u l=1u ng=1   ; matched to xe1
+
+* MIDDLE-NODE COPY
+xf n m x x sg13_lv_pmos w=1u l=4u ng=1   ; VSG above 4 UT at fast_hot
+xf2 y y x x sg13_lv_pmos w=1u l=4u ng=1   ; matched to xf
+xsx x vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=4   ; 2 Iu in unit fingers
+xnf n n vss vss sg13_lv_nmos w=0.3u l=150u ng=1   ; senses Iu in xf, long for VGS at fast_hot
+xsy y n vss vss sg13_lv_nmos w=0.6u l=150u ng=2   ; 2 Iu, long for low DIBL
+
+* REPLICA AND CASCODE
+xd z g y vss sg13_lv_nmos w=3u l=1u ng=1   ; narrower than an element to offset its DIBL
+xc g y z vdd sg13_lv_pmos w=0.5u l=4u ng=1   ; sets VDS of xd, body on VDD halves the R drift over the swing
+xsz z vbp vdd vdd sg13_lv_pmos w=1.5u l=10u ng=3   ; 3 Iu/2 in unit fingers
+xsg g n vss vss sg13_lv_nmos w=0.3u l=300u ng=1   ; Iu/2 at twice the length of xnf, so xd carries Iu
+
+* WIRE AND WELL LOADS
+xwm m vss cparasitic c=3f
+xwg g vss cparasitic c=3f
+xwx x vss cparasitic c=5f   ; well of xf and xf2
+.ends prpair
+
+.subckt prtrack outp outn sump sumn g0 g0b g1 g1b itune vdd vss
+* g0b and g1b stay unconnected because the PMOS leg switches take g0 and g1 directly.
+
+* TUNING MIRROR
+xn01 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1   ; ITUNE/6 a unit
+xn02 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xn03 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xn04 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xn05 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xn06 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xkd itune itune nd vss sg13_lv_nmos w=12u l=1u ng=1   ; six cascode units, legs see the diode VDS
+xla ka nd vss vss sg13_lv_nmos w=1u l=4u ng=1   ; group A
+xlb1 kb nd vss vss sg13_lv_nmos w=1u l=4u ng=1   ; group B
+xlb2 kb nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xlc1 kc nd vss vss sg13_lv_nmos w=1u l=4u ng=1   ; group C
+xlc2 kc nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xlc3 kc nd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xka la itune ka vss sg13_lv_nmos w=2u l=1u ng=1   ; cascode, 2 um a leg
+xkb lb itune kb vss sg13_lv_nmos w=4u l=1u ng=1
+xkc lc itune kc vss sg13_lv_nmos w=6u l=1u ng=1
+
+* LEG SWITCHES
+xta la vss vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; always on, matches the others
+xtb lb g0 vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; PMOS off leakage is low at fast_hot
+xtc lc g1 vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* DISTRIBUTION
+xp0 vbp vbp vdd vdd sg13_lv_pmos w=45.5u l=10u ng=91   ; unit fingers, count sets R at 27 C
+
+* CHAIN OUTP
+xp1 outp cp1 vbp vdd vss prpair
+xp2 cp1 cp2 vbp vdd vss prpair
+xp3 cp2 cp3 vbp vdd vss prpair
+xp4 cp3 cp4 vbp vdd vss prpair
+xp5 cp4 cp5 vbp vdd vss prpair
+xp6 cp5 cp6 vbp vdd vss prpair
+xp7 cp6 cp7 vbp vdd vss prpair
+xp8 cp7 cp8 vbp vdd vss prpair
+xp9 cp8 cp9 vbp vdd vss prpair
+xp10 cp9 cp10 vbp vdd vss prpair
+xp11 cp10 cp11 vbp vdd vss prpair
+xp12 cp11 cp12 vbp vdd vss prpair
+xp13 cp12 cp13 vbp vdd vss prpair
+xp14 cp13 cp14 vbp vdd vss prpair
+xp15 cp14 cp15 vbp vdd vss prpair
+xp16 cp15 cp16 vbp vdd vss prpair
+xp17 cp16 cp17 vbp vdd vss prpair
+xp18 cp17 cp18 vbp vdd vss prpair
+xp19 cp18 cp19 vbp vdd vss prpair
+xp20 cp19 cp20 vbp vdd vss prpair
+xp21 cp20 cp21 vbp vdd vss prpair
+xp22 cp21 cp22 vbp vdd vss prpair
+xp23 cp22 cp23 vbp vdd vss prpair
+xp24 cp23 sump vbp vdd vss prpair
+xwp1 cp1 vss cparasitic c=3f   ; joint between pairs
+xwp2 cp2 vss cparasitic c=3f
+xwp3 cp3 vss cparasitic c=3f
+xwp4 cp4 vss cparasitic c=3f
+xwp5 cp5 vss cparasitic c=3f
+xwp6 cp6 vss cparasitic c=3f
+xwp7 cp7 vss cparasitic c=3f
+xwp8 cp8 vss cparasitic c=3f
+xwp9 cp9 vss cparasitic c=3f
+xwp10 cp10 vss cparasitic c=3f
+xwp11 cp11 vss cparasitic c=3f
+xwp12 cp12 vss cparasitic c=3f
+xwp13 cp13 vss cparasitic c=3f
+xwp14 cp14 vss cparasitic c=3f
+xwp15 cp15 vss cparasitic c=3f
+xwp16 cp16 vss cparasitic c=3f
+xwp17 cp17 vss cparasitic c=3f
+xwp18 cp18 vss cparasitic c=3f
+xwp19 cp19 vss cparasitic c=3f
+xwp20 cp20 vss cparasitic c=3f
+xwp21 cp21 vss cparasitic c=3f
+xwp22 cp22 vss cparasitic c=3f
+xwp23 cp23 vss cparasitic c=3f
+
+* CHAIN OUTN
+xn1 outn cn1 vbp vdd vss prpair
+xn2 cn1 cn2 vbp vdd vss prpair
+xn3 cn2 cn3 vbp vdd vss prpair
+xn4 cn3 cn4 vbp vdd vss prpair
+xn5 cn4 cn5 vbp vdd vss prpair
+xn6 cn5 cn6 vbp vdd vss prpair
+xn7 cn6 cn7 vbp vdd vss prpair
+xn8 cn7 cn8 vbp vdd vss prpair
+xn9 cn8 cn9 vbp vdd vss prpair
+xn10 cn9 cn10 vbp vdd vss prpair
+xn11 cn10 cn11 vbp vdd vss prpair
+xn12 cn11 cn12 vbp vdd vss prpair
+xn13 cn12 cn13 vbp vdd vss prpair
+xn14 cn13 cn14 vbp vdd vss prpair
+xn15 cn14 cn15 vbp vdd vss prpair
+xn16 cn15 cn16 vbp vdd vss prpair
+xn17 cn16 cn17 vbp vdd vss prpair
+xn18 cn17 cn18 vbp vdd vss prpair
+xn19 cn18 cn19 vbp vdd vss prpair
+xn20 cn19 cn20 vbp vdd vss prpair
+xn21 cn20 cn21 vbp vdd vss prpair
+xn22 cn21 cn22 vbp vdd vss prpair
+xn23 cn22 cn23 vbp vdd vss prpair
+xn24 cn23 sumn vbp vdd vss prpair
+xwn1 cn1 vss cparasitic c=3f   ; joint between pairs
+xwn2 cn2 vss cparasitic c=3f
+xwn3 cn3 vss cparasitic c=3f
+xwn4 cn4 vss cparasitic c=3f
+xwn5 cn5 vss cparasitic c=3f
+xwn6 cn6 vss cparasitic c=3f
+xwn7 cn7 vss cparasitic c=3f
+xwn8 cn8 vss cparasitic c=3f
+xwn9 cn9 vss cparasitic c=3f
+xwn10 cn10 vss cparasitic c=3f
+xwn11 cn11 vss cparasitic c=3f
+xwn12 cn12 vss cparasitic c=3f
+xwn13 cn13 vss cparasitic c=3f
+xwn14 cn14 vss cparasitic c=3f
+xwn15 cn15 vss cparasitic c=3f
+xwn16 cn16 vss cparasitic c=3f
+xwn17 cn17 vss cparasitic c=3f
+xwn18 cn18 vss cparasitic c=3f
+xwn19 cn19 vss cparasitic c=3f
+xwn20 cn20 vss cparasitic c=3f
+xwn21 cn21 vss cparasitic c=3f
+xwn22 cn22 vss cparasitic c=3f
+xwn23 cn23 vss cparasitic c=3f
+
+.ends prtrack

@@ -17,6 +17,27 @@ vsigm inmo bufm dc 0 ac 0.5 180 sin(0 -1u 1k)
 clp outpo 0 17.5p
 cln outno 0 17.5p
 
+* INPUTS ON 30 PF
+* Gate current noise of the pair shows only with the inputs floating on Cin, so
+* the DC paths here are noiseless 800 MOhm resistors from the same slow buffers.
+vddn vddn 0 {vdd}
+ibn vddn bn 5u
+xn_ota inpn inmn outpn outnn cmn bn vddn 0 ota
+xn_cmfb outpn outnn cmn bn vddn 0 cmfb
+rlnp outnn fbnp 1g
+rlnm outpn fbnm 1g
+clnp fbnp 0 1
+clnm fbnm 0 1
+ebufnp bufnp 0 fbnp 0 1
+ebufnm bufnm 0 fbnm 0 1
+rhnp inpn bufnp 800meg noisy=0
+rhnm inmn bufnm 800meg noisy=0
+cinnp inpn sign 30p
+cinnm inmn 0 30p
+vsign sign 0 dc 0 ac 1
+clnp2 outpn 0 17.5p
+clnn2 outnn 0 17.5p
+
 * LOOP AT 0 DB
 vddl vddl 0 {vdd}
 ibl vddl bl 5u
@@ -48,6 +69,8 @@ let vdcasc = vcm - v(xo_ota.foldp)
 let vsdtop = v(vddo) - v(xo_ota.srcp)
 let vsdtail = v(vddo) - v(xo_ota.tail)
 let vsgin = v(xo_ota.tail) - v(inmo)
+let vsddrain = v(xo_ota.tail) - v(xo_ota.dpp)
+let vgdin = v(inmo) - v(xo_ota.dpp)
 echo "vcm_out_v = $&vcm"
 echo "vcm_error_mv = $&verr"
 echo "idd_ua = $&idd"
@@ -56,6 +79,8 @@ echo "vds_cascode_idle_v = $&vdcasc"
 echo "vsd_top_v = $&vsdtop"
 echo "vsd_tail_v = $&vsdtail"
 echo "vsg_input_v = $&vsgin"
+echo "vsd_input_v = $&vsddrain"
+echo "vgd_input_v = $&vgdin"
 
 * VOLTAGE INJECTION
 alter @vbrp[acmag] = 1
@@ -89,6 +114,11 @@ echo "pm_deg = $&pm"
 noise v(outpo,outno) vsigp dec 20 40 20k
 let vn = inoise_total*1e6
 echo "vn_ota_uvrms = $&vn"
+
+* NOISE, INPUTS ON 30 PF
+noise v(outpn,outnn) vsign dec 20 40 20k
+let vncin = inoise_total*1e6
+echo "vn_cin_uvrms = $&vncin"
 
 * DISTORTION, 0.2 V PEAK A SIDE
 setplot ac1

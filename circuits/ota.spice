@@ -15,8 +15,14 @@ xmpcs xpc vbpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1  ; sets top source VSD
 
 * INPUT PAIR
 xmtail tail vbpf vdd vdd sg13_lv_pmos w=284u l=2u ng=71  ; 36 uA, one finger trims the CM balance
-xminp foldn inp tail tail sg13_lv_pmos w=1200u l=0.75u ng=120  ; flicker area, wide for low Cgg
-xminm foldp inm tail tail sg13_lv_pmos w=1200u l=0.75u ng=120  ; flicker area, wide for low Cgg
+xminp dpn inp tail tail sg13_lv_pmos w=200u l=0.75u ng=20  ; area balances flicker against gate tunneling
+xminm dpp inm tail tail sg13_lv_pmos w=200u l=0.75u ng=20  ; area balances flicker against gate tunneling
+
+* DRAIN LIFT
+* The pair's drains are held near their gate voltage, because gate-drain
+* tunneling noise lands on the summing nodes and falls with VGD.
+xmkp foldn vss dpn dpn sg13_lv_pmos w=20u l=3u ng=2  ; VSG near the input CM
+xmkm foldp vss dpp dpp sg13_lv_pmos w=20u l=3u ng=2  ; VSG near the input CM
 
 * FOLDING SINKS
 xmsfp foldp ibias vss vss sg13_lv_nmos w=36u l=4u ng=12  ; 12 uA fixed share
@@ -54,5 +60,7 @@ xcwsn srcn vss cparasitic c=5f
 xcwgp gbp vss cparasitic c=5f
 xcwgn gbn vss cparasitic c=5f
 xcwt tail vss cparasitic c=10f
+xcwdp dpp vss cparasitic c=5f
+xcwdn dpn vss cparasitic c=5f
 
 .ends ota

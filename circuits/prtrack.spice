@@ -22,7 +22,6 @@ xwx x vss cparasitic c=5f   ; well of xf and xf2
 .ends prpair
 
 .subckt prtrack outp outn sump sumn g0 g0b g1 g1b itune vdd vss
-* g0b and g1b stay unconnected because the PMOS leg switches take g0 and g1 directly.
 
 * TUNING MIRROR
 xn01 nd nd vss vss sg13_lv_nmos w=1u l=4u ng=1   ; ITUNE/6 a unit
@@ -42,10 +41,18 @@ xka la itune ka vss sg13_lv_nmos w=2u l=1u ng=1   ; cascode, 2 um a leg
 xkb lb itune kb vss sg13_lv_nmos w=4u l=1u ng=1
 xkc lc itune kc vss sg13_lv_nmos w=6u l=1u ng=1
 
+* LEG DECODE
+* The leg switches take the cap bank's decoded g0b and g1b, never the raw pins, so a slow or
+* floating pin can never give the capacitors and the legs different codes.
+xi0n g0i g0b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi0p g0i g0b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1n g1i g1b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1p g1i g1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * LEG SWITCHES
 xta la vss vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; always on, matches the others
-xtb lb g0 vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; PMOS off leakage is low at fast_hot
-xtc lc g1 vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xtb lb g0i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; PMOS off leakage is low at fast_hot
+xtc lc g1i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * DISTRIBUTION
 xp0 vbp vbp vdd vdd sg13_lv_pmos w=45.5u l=10u ng=91   ; unit fingers, count sets R at 27 C

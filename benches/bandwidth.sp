@@ -18,6 +18,10 @@ xdut inp inn outp outn g g ibias itune vdd 0 preamp
 cop outp 0 2p
 con outn 0 2p
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
+
 .control
 ac dec 40 100 100meg
 let gain = mag(v(outp) - v(outn))

@@ -23,6 +23,10 @@ xdut inp inn outp outn g0 g1 ibias itune vdd 0 preamp
 cop outp 0 2p
 con outn 0 2p
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
+
 .control
 save inp inn outp outn
 tran 5u 100m 0 5u

@@ -47,6 +47,14 @@ c3n o3n 0 2p
 c4p o4p 0 2p
 c4n o4n 0 2p
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(o0p)={0.366*vdd} v(o0n)={0.366*vdd} v(x0.sump)={0.366*vdd} v(x0.sumn)={0.366*vdd}
+.nodeset v(o1p)={0.366*vdd} v(o1n)={0.366*vdd} v(x1.sump)={0.366*vdd} v(x1.sumn)={0.366*vdd}
+.nodeset v(o2p)={0.366*vdd} v(o2n)={0.366*vdd} v(x2.sump)={0.366*vdd} v(x2.sumn)={0.366*vdd}
+.nodeset v(o3p)={0.366*vdd} v(o3n)={0.366*vdd} v(x3.sump)={0.366*vdd} v(x3.sumn)={0.366*vdd}
+.nodeset v(o4p)={0.366*vdd} v(o4n)={0.366*vdd} v(x4.sump)={0.366*vdd} v(x4.sumn)={0.366*vdd}
+
 .control
 ac dec 40 1 10k
 let m0 = mag(v(o0p) - v(o0n))

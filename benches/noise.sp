@@ -24,6 +24,10 @@ con outn 0 2p
 * KLU gives wrong .noise results, so the Sparse solver is used.
 .option sparse
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
+
 .control
 noise v(outp, outn) vdiff dec 40 20 40k
 setplot noise1

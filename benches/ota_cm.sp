@@ -112,6 +112,19 @@ let os = osa
 if osb > osa
   let os = osb
 end
+
+* SENSE NETWORK TAIL
+* The slow recovery of the sense divider shows as the level 2 us after the
+* step above the settled one.
+meas tran atl find cmsa at=7u
+meas tran btl find cmsb at=7u
+let tla = 100*(atl - a1)/(a1 - a0)
+let tlb = 100*(btl - b1)/(b1 - b0)
+let tl = tla
+if tlb > tla
+  let tl = tlb
+end
+
 let stepa = (a1 - a0)*1e3
 let stepb = (b1 - b0)*1e3
 echo "cm_step_g15p6_mv = $&stepa"
@@ -119,6 +132,9 @@ echo "cm_step_g0_mv = $&stepb"
 echo "cm_overshoot_g15p6_pct = $&osa"
 echo "cm_overshoot_g0_pct = $&osb"
 echo "cm_overshoot_pct = $&os"
+echo "cm_tail_g15p6_pct = $&tla"
+echo "cm_tail_g0_pct = $&tlb"
+echo "cm_tail_pct = $&tl"
 .endc
 
 .end

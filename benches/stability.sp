@@ -51,6 +51,14 @@ c2n o2n 0 2p
 c3p o3p 0 2p
 c3n o3n 0 2p
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(odp)={0.366*vdd} v(odn)={0.366*vdd} v(xd.sump)={0.366*vdd} v(xd.sumn)={0.366*vdd}
+.nodeset v(o0p)={0.366*vdd} v(o0n)={0.366*vdd} v(x0.sump)={0.366*vdd} v(x0.sumn)={0.366*vdd}
+.nodeset v(o1p)={0.366*vdd} v(o1n)={0.366*vdd} v(x1.sump)={0.366*vdd} v(x1.sumn)={0.366*vdd}
+.nodeset v(o2p)={0.366*vdd} v(o2n)={0.366*vdd} v(x2.sump)={0.366*vdd} v(x2.sumn)={0.366*vdd}
+.nodeset v(o3p)={0.366*vdd} v(o3n)={0.366*vdd} v(x3.sump)={0.366*vdd} v(x3.sumn)={0.366*vdd}
+
 .control
 save odp odn o0p o0n o1p o1n o2p o2n o3p o3n
 tran 10n 35u 0 10n

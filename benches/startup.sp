@@ -6,6 +6,10 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vgain g 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias vdd ibias dc 5u pwl(0 0 10u 5u)
 itune vdd itune dc 0.5u pwl(0 0 10u 0.5u)
+* 10 pF on each bias pin, as on a decoupled reference line. Without it the solver stalls on
+* the ibias node while the outputs slew back from the supply ramp.
+cibias ibias 0 10p
+citune itune 0 10p
 
 * MICROPHONE AT REST
 vsp sp 0 dc {0.5*vdd} pwl(0 0 10u {0.5*vdd})
@@ -17,6 +21,10 @@ rsn sn inn 1k
 xdut inp inn outp outn g g ibias itune vdd 0 preamp
 cop outp 0 2p
 con outn 0 2p
+
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
 
 .control
 * The intended operating point: the same circuit, corner and code, solved at full supply.

@@ -29,6 +29,11 @@ xbl inp_bl inn_bl blp bln g g ibias_bl vdd 0 preamp_baseline
 cbp blp 0 2p
 cbn bln 0 2p
 
+* OPERATING POINT GUESS
+* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
+.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xip.sump)={0.366*vdd} v(xip.sumn)={0.366*vdd}
+.nodeset v(blp)={0.366*vdd} v(bln)={0.366*vdd} v(xbl.sump)={0.366*vdd} v(xbl.sumn)={0.366*vdd}
+
 .control
 * Each tone is sized for 0.8 Vpp differential at the output, from this corner's own 100 Hz gain.
 ac lin 1 100 100

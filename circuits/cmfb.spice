@@ -16,6 +16,15 @@ xcbn sense outn cap_cmim w=44.7u l=44.7u
 xrtop vdd vref vss rhigh w=0.5u l=257.4u  ; about 1 uA
 xrbot vref vss vss rhigh w=0.5u l=148.5u  ; 0.366 VDD
 
+* REFERENCE REPLICA
+* The reference gate is fed through half of the sense network, so a step of
+* VCM_REF reaches both gates with the same capacitive division.
+xrr1 vref rr1 vss rhigh w=0.5u l=1015u  ; one sense leg
+xrr2 rr1 rr2 vss rhigh w=0.5u l=1015u
+xrr3 rr2 rr3 vss rhigh w=0.5u l=1015u
+xrr4 rr3 refg vss rhigh w=0.5u l=1015u
+xcbr refg vref cap_cmim w=44.7u l=44.7u  ; one bypass capacitor
+
 * TAIL BIAS
 xmft pb ibias xf vss sg13_lv_nmos w=30u l=0.5u ng=3  ; replica of the ota reference
 xmfb xf ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  ; 1 uA
@@ -25,8 +34,8 @@ xmtail ctail pb vdd vdd sg13_lv_pmos w=64u l=2u ng=16  ; 8 uA
 * ERROR AMPLIFIER
 xrds ctail ss vss rhigh w=0.5u l=6.8u  ; degeneration, sets loop gain
 xrdr ctail sr vss rhigh w=0.5u l=6.8u
-xmsense dsense sense ss ctail sg13_lv_pmos w=160u l=0.5u ng=16  ; low VSG keeps the tail saturated
-xmref cmfb vref sr ctail sg13_lv_pmos w=160u l=0.5u ng=16  ; low VSG keeps the tail saturated
+xmsense dsense sense ss ctail sg13_lv_pmos w=80u l=0.25u ng=8  ; small gate load on the sense node
+xmref cmfb refg sr ctail sg13_lv_pmos w=80u l=0.25u ng=8  ; matches the sense device
 xmdst dsense dsense xs vss sg13_lv_nmos w=120u l=0.5u ng=12  ; balances the pair
 xmdsb xs dsense vss vss sg13_lv_nmos w=12u l=4u ng=4
 xmdrt cmfb cmfb xr vss sg13_lv_nmos w=120u l=0.5u ng=12  ; sink drain voltage at vfref
@@ -34,6 +43,7 @@ xmdrb xr cmfb vss vss sg13_lv_nmos w=12u l=4u ng=4  ; 4 of 11 sink fingers
 
 * WIRE LOADS
 xcws sense vss cparasitic c=10f
+xcwr refg vss cparasitic c=5f
 xcwbp outp vss cparasitic c=40f  ; bottom plates
 xcwbn outn vss cparasitic c=40f
 xcwc cmfb vss cparasitic c=10f

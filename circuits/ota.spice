@@ -15,8 +15,8 @@ xmpcs xpc vbpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1  ; sets top source VSD
 
 * INPUT PAIR
 xmtail tail vbpf vdd vdd sg13_lv_pmos w=284u l=2u ng=71  ; 36 uA, one finger trims the CM balance
-xminp dpn inp tail tail sg13_lv_pmos w=200u l=0.75u ng=20  ; area balances flicker against gate tunneling
-xminm dpp inm tail tail sg13_lv_pmos w=200u l=0.75u ng=20  ; area balances flicker against gate tunneling
+xminp dpn inp tail tail sg13_lv_pmos w=400u l=0.75u ng=40  ; area balances flicker against gate tunneling
+xminm dpp inm tail tail sg13_lv_pmos w=400u l=0.75u ng=40  ; area balances flicker against gate tunneling
 
 * DRAIN LIFT
 * The pair's drains are held near their gate voltage, because gate-drain

@@ -1,5 +1,5 @@
 .subckt prpair a b vbp vdd vss
-xe1 a g m vss sg13_lv_nmos w=4u l=1u ng=1   ; weak inversion at 1.5 to 9.4 nA
+xe1 a g m vss sg13_lv_nmos w=4u l=1u ng=1   ; weak inversion at 3.1 to 19 nA
 xe2 b g m vss sg13_lv_nmos w=4u l=1u ng=1   ; matched to xe1
 
 * MIDDLE-NODE COPY
@@ -55,7 +55,7 @@ xtb lb g0i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; PMOS off leakage is low at 
 xtc lc g1i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * DISTRIBUTION
-xp0 vbp vbp vdd vdd sg13_lv_pmos w=45.5u l=10u ng=91   ; unit fingers, count sets R at 27 C
+xp0 vbp vbp vdd vdd sg13_lv_pmos w=22.5u l=10u ng=45   ; unit fingers, count sets R at 27 C
 
 * CHAIN OUTP
 xp1 outp cp1 vbp vdd vss prpair

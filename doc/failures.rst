@@ -87,3 +87,81 @@ Whole-circuit operating point
 - **Fix:** each switched group has a long NMOS (0.15u/10u) that parks its top plate on its output
   while the group is open. It is off and leaks picoamperes while the group is in use, so it does
   not load the pseudo-resistor chain.
+
+Pseudo-resistor replica bias
+----------------------------
+
+- **Failed:** the first ``prtrack`` gave 274 MOhm at code 0 and 9.9 GOhm at code 3 at typ
+  (``prtrack_dc``), against 133 and 796 MOhm.
+- **Cause:** the follower F took the difference between the PMOS sources and one NMOS sink line
+  shared by all pairs. The NMOS drain-voltage effect at nA (30 % from 0.2 to 0.6 V) and width
+  ratio errors came out 6 to 12 times larger as an F to F2 imbalance, which left Y 16 to 57 mV
+  below the middle node.
+- **Fix:** F's drain feeds an NMOS diode in its own pair, which biases that pair's Y and G
+  sinks. Every ratio uses equal-width fingers.
+
+Sense diode at fast_hot
+-----------------------
+
+- **Failed:** with a 0.15/20 um sense diode, fast_hot at code 3 gave 16 mV of VGS, 4.9 GOhm and
+  a 181 % deviation from the tanh law.
+- **Cause:** at ff and 70 C the NMOS threshold is so low that a nA diode is not saturated, and its
+  copies ran about 2.5 times high.
+- **Fix:** F and F2 run at Iu, the sense diode is narrow and long, and the G sink has twice its
+  length.
+
+Follower headroom at slow_hot
+-----------------------------
+
+- **Failed:** F had 87 mV (2.95 UT) across it at slow_hot.
+- **Cause:** at 0.15 um width the ss corner raised the diode's threshold to 0.43 V.
+- **Fix:** 0.3 um fingers, which put the diode at 0.34 V at ss 70 C and 0.125 V at ff 70 C.
+
+Replica the size of an element
+------------------------------
+
+- **Failed:** with D the size of an element, R came out 1.3 to 1.8 times 2 N UT / Iu (207 MOhm at
+  typ).
+- **Cause:** D works at 0.15 to 0.38 V drain-source while the elements sit near 0 V, and the
+  kit's NMOS drain-voltage effect at nA raises D's current by that factor.
+- **Fix:** D narrowed to 3 um, which leaves R I_D / 2 N UT at 0.86 to 1.12 over the corners, and
+  the distribution diode trimmed.
+
+Tuning legs
+-----------
+
+- **Failed:** the tuning legs copied 30 % high (650 nA for 500 nA).
+- **Cause:** the legs sat at 0.77 V drain-source against 0.22 V on the diode.
+- **Fix:** cascoded legs with a stacked diode bias.
+
+Resistance drift over the swing
+-------------------------------
+
+- **Failed:** R moved 3 % per 0.1 V of node level with the cascode Mc's body on its own well.
+- **Cause:** the sinks' drain-voltage effect and the offset between Y and the middle node.
+- **Fix:** Mc's body on VDD. Its body effect lowers D's drain-source voltage as the node rises,
+  which halved the drift.
+
+Input noise
+-----------
+
+The whole-circuit noise (``noise``, 40 Hz to 20 kHz, 15.6 dB, input-referred) was 14.7 uVrms at
+typ and 31.6 uVrms at fast_hot in the first complete circuit, against 10 uVrms. We found its
+cause by adding one block at a time to a chain loaded by 30 pF: at fast_hot the chain alone gave
+0.27 uV/rtHz at 100 Hz, the cap bank added 0.40 and one OTA input device added 0.88. Current
+noise on a summing node is input-referred as i / (2 pi f Cin), so leakage shot noise dominates
+near 40 Hz. We made three attempts.
+
+1. The PMOS half of each feedback switch leaked through its n-well junction and gate (127 pA
+   equivalent shot current at fast_hot for a 10 um switch, against 0.9 pA for the NMOS alone).
+   The switches are NMOS only now. Noise: 14.3 uV at typ, 28.4 uV at fast_hot.
+2. The OTA input pair (1200u/0.75u) showed about 1 nA equivalent shot current of gate
+   tunneling at fast_hot. Long narrow devices did not help, because at 18 uA they need 0.6 to
+   0.8 V of VSG and tunnel more. The pair became 200u/0.75u with a PMOS in series with each
+   drain, which holds the drain near the gate voltage and removes most of the drain-side
+   tunneling. Noise: 12.2 uV at typ, 16.6 uV at fast_hot. The pair's flicker and its gate
+   noise then balanced.
+3. Cu went from 2.5 to 5 pF, which halves every current-noise term referred to the input and
+   lowers the chain's kT/C share. The tuning distribution mirror gives twice the current per
+   pair, so the corner stays at 40 Hz, and the OTA pair went back up to 400u/0.75u because its
+   gate noise now matters half as much. Noise: see the results table.

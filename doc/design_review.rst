@@ -23,8 +23,8 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - blocks thd100_g0
      - NMOS elements on the common substrate. Each replica's source sits on a buffered copy of
        the middle node, so element and replica share source potential and bulk.
-     - Row thd100_g0 at slow_cold. Bench ``prtrack_dc`` prints the least node margins at
-       slow_cold and fast_hot and the deviation from the tanh law.
+     - Row thd100_g0 at slow_cold. Bench ``prtrack_dc`` prints the least node margins and the
+       deviation from the tanh law at every corner.
    * - R2
      - A diode-connected nA replica sits at about 1.25 UT at fast_hot, so the element carries
        about twice Iu and the corner moves to 76 Hz.
@@ -36,8 +36,10 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - ``.noise`` divides by the response that includes the high-pass roll-off, so the chain
        gives 6.7 uV at fast_hot with Cu = 2 pF and the total reaches 10.2 uV.
      - blocks noise_g15p6
-     - Cu = 2.5 pF and an OTA share of at most 4.5 uV. The 6 uV stretch row lies below the
-       chain's floor at this Cu and stays unmet.
+     - Cu = 2.5 pF and an OTA share of at most 4.5 uV in the plan. Leakage shot noise on the
+       summing nodes, which the plan did not count, then made us raise Cu to 5 pF, use NMOS-only
+       feedback switches and resize the OTA input pair (see the failure notes). The 6 uV stretch
+       row stays unmet.
      - Row noise_g15p6 at every corner.
    * - R4
      - The CM load falls from 14.5 pF at 0 dB to 5.9 pF at 15.6 dB, so a CM loop checked only at
@@ -99,7 +101,8 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - The replica's drain is folded into a PMOS cascode whose gate is on the copy of the middle
        node. The replica's VDS is then a PMOS VSG, and an NMOS sink at the cascode's drain
        drives the element gates.
-     - Bench ``prtrack_dc`` at slow_cold and fast_hot, codes 0 and 3.
+     - Bench ``prtrack_dc`` at every corner, codes 0 and 3, judged by the project's own row
+       prtrack_saturation (at least 4 UT).
    * - S2
      - The start-up row passes when the circuit powers up into a stuck state, because the final
        values could be a rail.
@@ -111,5 +114,6 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - No bench shows the replica loops' stability, and small-signal rows cannot see ringing.
      - can hide an oscillation
      - Bench ``prtrack_step`` steps the chain with time steps well below the loop's time
-       constant and prints the worst replica-loop overshoot at codes 0 and 3.
-     - Bench ``prtrack_step``.
+       constant and prints the worst replica-loop overshoot at codes 0 and 3, judged by the
+       project's own row prtrack_loop (at most 10 %) at every corner.
+     - Row prtrack_loop.

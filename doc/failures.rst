@@ -165,3 +165,25 @@ near 40 Hz. We made three attempts.
    lowers the chain's kT/C share. The tuning distribution mirror gives twice the current per
    pair, so the corner stays at 40 Hz, and the OTA pair went back up to 400u/0.75u because its
    gate noise now matters half as much. Noise: see the results table.
+
+Operating point of a mismatch sample
+------------------------------------
+
+- **Failed:** in one of the 20 mismatch samples of ``hp`` (typ, sample 5) the operating point did
+  not converge. ngspice fell back to a transient operating point, codes 0 to 2 read -33 dB at
+  1 kHz and code 3 had no high-pass corner at all, so the corner could not be measured.
+- **Cause:** the summing nodes hang on gigaohm chains, and from ngspice's default starting point
+  neither gmin nor source stepping found the solution.
+- **Fix:** every testbench gives ``.nodeset`` guesses of 0.366 VDD for the outputs and summing
+  nodes of each instance. The same sample then converged by gmin stepping.
+
+Start-up transient
+------------------
+
+- **Failed:** ``startup`` stopped with "timestep too small" on the ibias node about 20 us after the
+  supply ramp, with any time step above 0.5 us. With 0.5 us steps the outputs overshot to
+  0.79 V during the ramp and were back at 0.44 V after about 150 us.
+- **Cause:** a numerical stall on the bias node, fed by an ideal current source while the
+  outputs slew back.
+- **Fix:** the testbench loads each bias pin with 10 pF, as a decoupled reference line would be.
+  The deck then runs with 20 us steps.

@@ -34,7 +34,8 @@ A floating gain pin is pulled low. IBIAS takes 5 uA and ITUNE 0.5 uA, both sunk 
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by doc/results_table.py -->
+<!-- end of results -->
 
 ## Commands
 

@@ -29,7 +29,7 @@ con outn 0 2p
 
 .control
 save inp inn outp outn
-tran 5u 100m 0 5u
+tran 10u 100m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(inp) v(inn) v(outp) v(outn)

@@ -61,7 +61,7 @@ c3n o3n 0 2p
 
 .control
 save odp odn o0p o0n o1p o1n o2p o2n o3p o3n
-tran 10n 35u 0 10n
+tran 20n 35u 0 20n
 let diff = v(odp) - v(odn)
 let cm0 = (v(o0p) + v(o0n)) / 2
 let cm1 = (v(o1p) + v(o1n)) / 2

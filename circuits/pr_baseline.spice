@@ -1,8 +1,8 @@
 .subckt pr_baseline outp outn sump sumn vdd vss
 
 * GATE BIAS
-xrtop vdd bias vss rhigh w=0.5u l=1620u   ; 0.18 VDD gives 66 MOhm a side at typ
-xrbot bias vss vss rhigh w=0.5u l=356u
+xrtop vdd bias vss rhigh w=0.5u l=1620u   ; 0.17 VDD gives 44 MOhm a side at typ
+xrbot bias vss vss rhigh w=0.5u l=330u
 xwb bias vss cparasitic c=50f
 
 * PAIRS

@@ -1,19 +1,19 @@
 .subckt prpair a b vbp vdd vss
-xe1 a g m vss sg13_lv_nmos w=8u l=1u ng=2   ; weak inversion at 3.1 to 19 nA
-xe2 b g m vss sg13_lv_nmos w=8u l=1u ng=2   ; matched to xe1
+xe1 a g m vss sg13_lv_nmos w=12u l=1u ng=3   ; weak inversion at 4.7 to 28 nA, three fingers like every pair device
+xe2 b g m vss sg13_lv_nmos w=12u l=1u ng=3   ; matched to xe1
 
 * MIDDLE-NODE COPY
-xf n m x x sg13_lv_pmos w=2u l=4u ng=2   ; VSG above 4 UT at fast_hot
-xf2 y y x x sg13_lv_pmos w=2u l=4u ng=2   ; matched to xf
-xsx x vbp vdd vdd sg13_lv_pmos w=4u l=10u ng=8   ; 2 Iu in unit fingers
-xnf n n vss vss sg13_lv_nmos w=0.6u l=150u ng=2   ; senses Iu in xf, long for VGS at fast_hot
-xsy y n vss vss sg13_lv_nmos w=1.2u l=150u ng=4   ; 2 Iu, long for low DIBL
+xf n m x x sg13_lv_pmos w=3u l=4u ng=3   ; VSG above 4 UT at fast_hot
+xf2 y y x x sg13_lv_pmos w=3u l=4u ng=3   ; matched to xf
+xsx x vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=12   ; 2 Iu in unit fingers
+xnf n n vss vss sg13_lv_nmos w=0.9u l=150u ng=3   ; senses Iu in xf, long for VGS at fast_hot
+xsy y n vss vss sg13_lv_nmos w=1.8u l=150u ng=6   ; 2 Iu, long for low DIBL
 
 * REPLICA AND CASCODE
-xd z g y vss sg13_lv_nmos w=6u l=1u ng=2   ; narrower than an element to offset its DIBL, two fingers
-xc g y z vdd sg13_lv_pmos w=1u l=4u ng=2   ; sets VDS of xd, body on VDD halves the R drift over the swing
-xsz z vbp vdd vdd sg13_lv_pmos w=3u l=10u ng=6   ; 3 Iu/2 in unit fingers
-xsg g n vss vss sg13_lv_nmos w=0.6u l=300u ng=2   ; Iu/2 at twice the length of xnf, so xd carries Iu
+xd z g y vss sg13_lv_nmos w=9u l=1u ng=3   ; narrower than an element to offset its DIBL
+xc g y z vdd sg13_lv_pmos w=1.5u l=4u ng=3   ; sets VDS of xd, body on VDD halves the R drift over the swing
+xsz z vbp vdd vdd sg13_lv_pmos w=4.5u l=10u ng=9   ; 3 Iu/2 in unit fingers
+xsg g n vss vss sg13_lv_nmos w=0.9u l=300u ng=3   ; Iu/2 at twice the length of xnf, so xd carries Iu
 
 * WIRE AND WELL LOADS
 xwm m vss cparasitic c=3f

@@ -37,7 +37,7 @@ judged by ``signoff run`` at every corner unless the row names fewer.
        gives 6.7 uV at fast_hot with Cu = 2 pF and the total reaches 10.2 uV.
      - blocks noise_g15p6
      - Cu = 2.5 pF and an OTA share of at most 4.5 uV in the plan. Leakage shot noise on the
-       summing nodes, which the plan did not count, then made us raise Cu to 5 pF, use NMOS-only
+       summing nodes, which the plan did not count, then made us raise Cu to 7.5 pF, use NMOS-only
        feedback switches and resize the OTA input pair (see the failure notes). The 6 uV stretch
        row stays unmet.
      - Row noise_g15p6 at every corner.

@@ -161,10 +161,17 @@ near 40 Hz. We made three attempts.
    drain, which holds the drain near the gate voltage and removes most of the drain-side
    tunneling. Noise: 12.2 uV at typ, 16.6 uV at fast_hot. The pair's flicker and its gate
    noise then balanced.
-3. Cu went from 2.5 to 5 pF, which halves every current-noise term referred to the input and
-   lowers the chain's kT/C share. The tuning distribution mirror gives twice the current per
-   pair, so the corner stays at 40 Hz, and the OTA pair went back up to 400u/0.75u because its
-   gate noise now matters half as much. Noise: see the results table.
+3. Cu went from 2.5 to 5 pF and then to 7.5 pF, which divides every current-noise term referred
+   to the input by the same factor and lowers the chain's kT/C share. Every device of a
+   pseudo-resistor pair is three fingers of its former size, so the unit current triples at
+   the same current density and the node margins stay as designed, and the corner stays at
+   40 Hz. The OTA pair went back up to 400u/0.75u because its gate noise matters less. At
+   5 pF the noise was 8.9 uV at typ and 11.4 uV at fast_hot. A breakdown from the per-device
+   noise densities at fast_hot then gave the pair's flicker 5.8 uV, its gate-source tunneling
+   5.6 uV, the chain 5.6 uV, the sinks 3.4 uV, the switches 2.4 uV and the boosters 2.0 uV,
+   and no change to the OTA alone brought the total under 10 uV. With 7.5 pF the noise is
+   8.2 uV at typ, 9.0 uV at slow_hot and 9.5 uV at fast_hot (``signoff sim`` of ``noise``).
+   The capacitors now take about 0.24 mm2.
 
 Operating point of a mismatch sample
 ------------------------------------
@@ -187,3 +194,18 @@ Start-up transient
   outputs slew back.
 - **Fix:** the testbench loads each bias pin with 10 pF, as a decoupled reference line would be.
   The deck then runs with 20 us steps.
+
+CM step through the sense network
+---------------------------------
+
+- **Failed:** row stability_cm read 13.5 % at fast_hot at code 3 (``stability``). After a 3.7 mV
+  step of VCM_REF the output CM rose to 4.31 mV and then drifted down over tens of
+  microseconds.
+- **Cause:** the sense node first reads about 91 % of a CM step through the bypass capacitors,
+  because of the rhigh strings' capacitance to substrate (about 5.5 %) and the error-pair
+  gates. The resistive path then corrects it with a time constant of about (Rs / 2)(2 Cb + Cpar).
+  Shrinking the error pair alone only took the overshoot from 5.2 to 4.7 %.
+- **Fix:** the reference gate takes VCM_REF through a replica of one sense leg (12 MOhm and 3 pF),
+  so both gates see the same division and recovery, and the error pair went from 160u/0.5u to
+  80u/0.25u. ``stability`` now gives at most 0.005 % at typ and fast_hot. A step injected at the
+  outputs still shows a 5.3 % tail at fast_hot (``ota_cm``).

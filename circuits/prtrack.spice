@@ -16,9 +16,9 @@ xsz z vbp vdd vdd sg13_lv_pmos w=4.5u l=10u ng=9   ; 3 Iu/2 in unit fingers
 xsg g n vss vss sg13_lv_nmos w=0.9u l=300u ng=3   ; Iu/2 at twice the length of xnf, so xd carries Iu
 
 * WIRE AND WELL LOADS
-xwm m vss cparasitic c=3f
-xwg g vss cparasitic c=3f
-xwx x vss cparasitic c=5f   ; well of xf and xf2
+xwm m vss cparasitic c=9f   ; three-finger elements
+xwg g vss cparasitic c=6f   ; both element gates
+xwx x vss cparasitic c=15f   ; well of xf and xf2
 .ends prpair
 
 .subckt prtrack outp outn sump sumn g0 g0b g1 g1b itune vdd vss

@@ -6,8 +6,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vgain g 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias vdd ibias dc 5u pwl(0 0 10u 5u)
 itune vdd itune dc 0.5u pwl(0 0 10u 0.5u)
-* 10 pF on each bias pin, as on a decoupled reference line. Without it the solver stalls on
-* the ibias node while the outputs slew back from the supply ramp.
+* 10 pF on each bias pin, as on a decoupled reference line, and a current tolerance below the
+* default 1 pA, because the pseudo-resistors work at nA. Without both the solver stalls on the
+* ibias node while the outputs slew back from the supply ramp.
 cibias ibias 0 10p
 citune itune 0 10p
 
@@ -25,6 +26,8 @@ con outn 0 2p
 * OPERATING POINT GUESS
 * The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
 .nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
+
+.option abstol=1e-13
 
 .control
 * The intended operating point: the same circuit, corner and code, solved at full supply.

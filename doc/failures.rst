@@ -193,7 +193,10 @@ Start-up transient
 - **Cause:** a numerical stall on the bias node, fed by an ideal current source while the
   outputs slew back.
 - **Fix:** the testbench loads each bias pin with 10 pF, as a decoupled reference line would be.
-  The deck then runs with 20 us steps.
+  That was enough at typ and fast_hot but not at slow_cold and slow_hot, where the same stall
+  came back at 56 and 114 us. A current tolerance of 0.1 pA in place of ngspice's default 1 pA
+  removed it, which suits a circuit whose pseudo-resistors carry a few nA. Breakpoints every
+  0.5 us, gmin, rshunt, trapezoidal integration and more iterations a step did not help.
 
 CM step through the sense network
 ---------------------------------
@@ -209,3 +212,15 @@ CM step through the sense network
   so both gates see the same division and recovery, and the error pair went from 160u/0.5u to
   80u/0.25u. ``stability`` now gives at most 0.005 % at typ and fast_hot. A step injected at the
   outputs still shows a 5.3 % tail at fast_hot (``ota_cm``).
+
+Replica loop with three-finger pairs
+------------------------------------
+
+- **Failed:** once every pair device had three fingers (Cu = 7.5 pF), row prtrack_loop read
+  13.6 % at fast_hot and 8.0 % at typ (``prtrack_step``), against 3.2 % at fast_hot with two
+  fingers.
+- **Cause:** the estimated wire loads on the middle, gate and follower nodes had stayed at their
+  one-finger values, so the loop's poles moved apart from the ones the first cut was damped for.
+- **Fix:** wire loads of 9 fF on the middle node, 6 fF on the gate node and 15 fF on the follower
+  well. ``prtrack_step`` then gave 4.0 % at typ, 4.0 % at slow_hot and 6.7 % at fast_hot. The
+  damping depends on these estimates, so the row must be rerun on the extracted layout.

@@ -59,7 +59,8 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - costs thd1k_g15p6 margin
      - Rs of at least 12 MOhm, one open-loop HD3 figure for the OTA, contributions added in
        amplitude.
-     - Row thd1k_g15p6. Bench ``ota_open`` prints the open-loop gain at 1 kHz.
+     - Row thd1k_g15p6, and the project's own row ota_gain (bench ``ota_open``, open-loop gain at
+       1 kHz at least 64 dB) at every corner.
    * - R7
      - A code change under signal leaves a step at the output that needs 20 to 25 ms to decay.
      - blocks function

@@ -21,7 +21,7 @@ The high-pass corner is set by a tracking pseudo-resistor. Each of its 24 balanc
  IBIAS  -> ota and cmfb bias
 ```
 
-Cu = 2.5 pF. OUTP - OUTN follows INP - INN with the gain of the code:
+Cu = 7.5 pF (cap_cmim), so Cin is 90 pF per side. OUTP - OUTN follows INP - INN with the gain of the code:
 
 | G1 G0 | Gain | Cf | Tuning legs |
 |---|---|---|---|
@@ -30,12 +30,57 @@ Cu = 2.5 pF. OUTP - OUTN follows INP - INN with the gain of the code:
 | 1 0 | 6.02 dB (12/6) | 6 Cu | 3 |
 | 1 1 | 15.56 dB (12/2) | 2 Cu | 1 |
 
-A floating gain pin is pulled low. IBIAS takes 5 uA and ITUNE 0.5 uA, both sunk from VDD. Without ITUNE the chains lose their bias and the summing nodes their DC path.
+| Pin | Use |
+|---|---|
+| INP, INN | microphone, through the input capacitors |
+| OUTP, OUTN | to the ADC, 0.9 Vpp differential full scale about 0.366 VDD |
+| G0, G1 | gain code, CMOS levels; a floating pin reads low |
+| IBIAS | 5 uA sunk from VDD, bias of the OTA and CMFB |
+| ITUNE | 0.5 uA sunk from VDD, sets the pseudo-resistors and so the 40 Hz corner |
+| VDD, VSS | 1.14 to 1.32 V supply |
+
+Without ITUNE the chains lose their bias and the summing nodes their DC path. A gain change under signal leaves a step at the output, because the summing node shares its charge with the group that joins or leaves. The step decays with the high-pass time constant (about 4 ms), so we allow 25 ms after a code change before measuring.
 
 ## Results
 
 <!-- results: written by doc/results_table.py -->
+Figures from `signoff run signoff/preamp.toml at commit a91f8cd, 2026-12-19`, simulated on the schematics (no layout is drawn yet). A range gives the least and greatest of several values (mismatch samples, codes or instances).
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit | From |
+|---|---|---|---|---|---|---|---|
+| thd100_g0 | max -60 | -78.09 | -74.9 | -85.51 | -81.42 | dB | schematic |
+| thd100_stretch | max -70 (stretch) | -78.09 | -74.9 | -85.51 | -81.42 | dB | schematic |
+| thd1k_g0 | max -66 | -95 | -91.86 | -92.71 | -99.19 | dB | schematic |
+| thd1k_g15p6 | max -66 | -94.62 | -91.49 | -91.72 | -99.06 | dB | schematic |
+| noise_g15p6 | max 10 | 8.169 | 7.881 | 9.011 | 9.518 | uVrms | schematic |
+| noise_stretch | max 6 (stretch) | 8.169 | 7.881 | 9.011 | 9.518 | uVrms | schematic |
+| gain_g0 | min -0.3 max 0.3 | -0.003273 | -0.001399 | -0.001698 | -0.007887 | dB | schematic |
+| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB | schematic |
+| gain_g6 | min 5.7206 max 6.3206 | 6.024 | 6.026 | 6.025 | 6.018 | dB | schematic |
+| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.59 | 15.59 | 15.58 | dB | schematic |
+| hp_g0 | min 20 max 80 | 40.27 | 35.97 | 31.29 | 47.29 to 47.29 | Hz | schematic |
+| hp_g3p5 | min 20 max 80 | 40.23 | 35.74 | 31.25 | 47.19 | Hz | schematic |
+| hp_g6 | min 20 max 80 | 39.98 | 35.33 | 31.02 | 46.95 | Hz | schematic |
+| hp_g15p6 | min 20 max 80 | 39.2 | 33.78 | 30.16 | 45.6 | Hz | schematic |
+| hp_g0_mismatch | min 20 max 80 | 36.89 to 42.52 |  |  |  | Hz | schematic |
+| hp_g3p5_mismatch | min 20 max 80 | 37.89 to 41.39 |  |  |  | Hz | schematic |
+| hp_g6_mismatch | min 20 max 80 | 37.37 to 42.03 |  |  |  | Hz | schematic |
+| hp_g15p6_mismatch | min 20 max 80 | 35.38 to 43.7 |  |  |  | Hz | schematic |
+| bw_g15p6 | min 200000 | 4.441e+05 | 4.305e+05 | 3.485e+05 | 4.517e+05 | Hz | schematic |
+| power | max 200 | 87.99 |  |  |  | uW | schematic |
+| thd100_baseline | printed (stretch) | -21.13 |  |  |  | dB | schematic |
+| function_typ | max 0.5 | 0.0283 |  |  |  | dB | schematic |
+| function | max 0.5 | 0.0283 | 0.03174 | 0.02705 | 0.01703 | dB | schematic |
+| output_cm | min 0.4 max 0.5 | 0.4434 to 0.4438 | 0.4249 to 0.4251 | 0.4235 to 0.4236 | 0.4867 to 0.4871 | V | schematic |
+| stability_diff | max 10 | 0.5912 | 0.5149 | 0.4264 | 0.7169 | % | schematic |
+| stability_cm | max 10 | 0.0005694 to 0.02176 | 9.305e-05 to 0.007025 | 0.01065 to 0.02067 | 0.002566 to 0.04286 | % | schematic |
+| startup | max 0.1 | 0.0001208 | 0.0001664 | 0.0001446 | 7.678e-05 | s | schematic |
+| prtrack_loop | max 10 | 4.049 | 3.679 | 4.018 | 6.692 | % | schematic |
+| prtrack_saturation | min 4 | 6.835 | 4.475 | 5.062 | 4.407 | UT | schematic |
+| ota_gain | min 64 | 68.59 | 69.24 | 66.45 | 66.8 | dB | schematic |
 <!-- end of results -->
+
+Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with every other part not built yet: the layouts and their extraction, the model, two planted faults and the datasheet. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 57 dB at 100 Hz.
 
 ## Commands
 

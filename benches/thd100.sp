@@ -1,6 +1,5 @@
 thd100: 100 Hz tone at 0 dB gain, tracking and baseline pseudo-resistor side by side
 .include ../circuits/preamp.spice
-.include ../circuits/preamp_baseline.spice
 
 .param vin_cm={0.5*vdd} amp_ip=0.2 amp_bl=0.2
 

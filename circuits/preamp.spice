@@ -1,4 +1,6 @@
-.subckt preamp inp inn outp outn g0 g1 ibias itune vdd vss
+* The tracking and the baseline top levels share one amplifier, so they differ only in
+* their pseudo-resistors.
+.subckt amplifier inp inn outp outn sump sumn g0 g1 g0b g1b ibias vdd vss
 
 * INPUT CAPACITORS
 xcinp1 sump inn cap_cmim w=70.65u l=70.65u   ; 12 Cu, bottom plate on the source
@@ -36,6 +38,14 @@ xwoutn outn vss cparasitic c=50f
 xota sumn sump outp outn cmfb ibias vdd vss ota   ; INP reaches sumn, so OUTP follows INP
 xcmfb outp outn cmfb ibias vdd vss cmfb
 xbank outp outn sump sumn g0 g1 g0b g1b vdd vss capbank
-xpr outp outn sump sumn g0 g0b g1 g1b itune vdd vss prtrack
+.ends amplifier
 
+.subckt preamp inp inn outp outn g0 g1 ibias itune vdd vss
+xamp inp inn outp outn sump sumn g0 g1 g0b g1b ibias vdd vss amplifier
+xpr outp outn sump sumn g0 g0b g1 g1b itune vdd vss prtrack
 .ends preamp
+
+.subckt preamp_baseline inp inn outp outn g0 g1 ibias vdd vss
+xamp inp inn outp outn sump sumn g0 g1 g0b g1b ibias vdd vss amplifier
+xpr outp outn sump sumn vdd vss pr_baseline
+.ends preamp_baseline

@@ -2,6 +2,7 @@
 
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 START, END = "<!-- results: written by doc/results_table.py -->", "<!-- end of results -->"
@@ -23,7 +24,6 @@ def read_values(path):
 
 
 def limits(path):
-    import tomllib
     table = tomllib.loads(Path(path).read_text())
     found = {}
     for row in table.get("spec", []):

@@ -95,7 +95,7 @@ make check    # sets up, runs the tests and the whole sign-off, then prints sign
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` |
+| `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier` |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the open items |

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from twill import harmonics, sweep, waveform
+from twill import chain, harmonics, sweep, waveform
 from twill.records import MeasurementError, read_record
 
 
@@ -54,7 +54,7 @@ def run_level(arguments):
 def run_noise(arguments):
     record = read_record(arguments.file)
     total = sweep.integrated_noise(
-        record.scale, record.signal(arguments.signal), getattr(arguments, "from"), arguments.to)
+        record.scale, record.signal(arguments.signal), arguments.start, arguments.to)
     report(arguments.name, total * arguments.scale)
 
 
@@ -62,14 +62,14 @@ def run_power(arguments):
     record = read_record(arguments.file)
     report(arguments.name, waveform.supply_power(
         record.scale, record.signal(arguments.signal), arguments.vdd,
-        getattr(arguments, "from"), arguments.to, arguments.scale))
+        arguments.start, arguments.to, arguments.scale))
 
 
 def run_tone(arguments):
     record = read_record(arguments.file)
     values = record.difference(arguments.signal, arguments.minus)
     amplitude, offset = harmonics.tone(
-        record.scale, values, arguments.freq, getattr(arguments, "from"), arguments.to)
+        record.scale, values, arguments.freq, arguments.start, arguments.to)
     report(arguments.name, amplitude)
     report(f"{arguments.name}_mean", offset)
 
@@ -101,9 +101,34 @@ def run_settle(arguments):
             f"{len(arguments.signal)} signals but {len(arguments.target)} targets")
     times = [
         waveform.settling_time(record.scale, record.signal(name), arguments.band,
-                               getattr(arguments, "from"), target, name)
+                               arguments.start, target, name)
         for name, target in zip(arguments.signal, arguments.target)]
     report(arguments.name, max(times))
+
+
+def run_chain(arguments):
+    record = read_record(arguments.file)
+    voltage = record.difference("v(outp)", "v(vcm)")
+    current = -record.signal("i(vout)")
+    ut = chain.thermal_voltage(chain.single_value(record, "v(temp)"))
+    figures = chain.chain_figures(voltage, current, arguments.pairs, ut)
+    centre = chain.centre_index(voltage)
+    least = chain.least_voltages(record, arguments.instance, arguments.pairs, arguments.legs)
+
+    report(f"r_{arguments.name}_mohm", figures["resistance"] / 1e6)
+    for name in ("tanh_err_pct", "tanh_odd_err_pct", "odd_compression_pct"):
+        report(name, figures[name])
+    report("x_margin_mv", least["xsx"] * 1e3)
+    report("y_min_mv", least["xsy"] * 1e3)
+    report("g_min_mv", least["xsg"] * 1e3)
+    for label, volts in least.items():
+        report(f"margin_{label}_ut", volts / ut)
+    report("sat_margin_ut", min(least.values()) / ut)
+    report("leak_pa", abs(record.signal("i(vout)")[centre]) * 1e12)
+    supply_current = record.signal("i(vpin)")[centre]
+    if supply_current <= 0:
+        raise MeasurementError(f"supply current comes out as {supply_current:g} A, not positive")
+    report("idd_ua", supply_current * 1e6)
 
 
 # ARGUMENTS
@@ -140,14 +165,14 @@ def build_parser():
 
     noise = command("noise", run_noise, "integrated noise from a density")
     noise.add_argument("--signal", required=True)
-    noise.add_argument("--from", type=float, required=True)
+    noise.add_argument("--from", dest="start", type=float, required=True)
     noise.add_argument("--to", type=float, required=True)
     noise.add_argument("--scale", type=float, default=1.0)
 
     power = command("power", run_power, "mean supply power")
     power.add_argument("--signal", required=True)
     power.add_argument("--vdd", type=float, required=True)
-    power.add_argument("--from", type=float, required=True)
+    power.add_argument("--from", dest="start", type=float, required=True)
     power.add_argument("--to", type=float, required=True)
     power.add_argument("--scale", type=float, default=1.0)
 
@@ -155,7 +180,7 @@ def build_parser():
     tone.add_argument("--signal", required=True)
     tone.add_argument("--minus")
     tone.add_argument("--freq", type=float, required=True)
-    tone.add_argument("--from", type=float, required=True)
+    tone.add_argument("--from", dest="start", type=float, required=True)
     tone.add_argument("--to", type=float, required=True)
 
     function = command("function", run_function, "gain error in each window")
@@ -174,8 +199,13 @@ def build_parser():
     settle = command("settle", run_settle, "time to settle within a band")
     settle.add_argument("--signal", action="append", required=True)
     settle.add_argument("--band", type=float, required=True)
-    settle.add_argument("--from", type=float, required=True)
+    settle.add_argument("--from", dest="start", type=float, required=True)
     settle.add_argument("--target", type=number_list, required=True)
+
+    chain_command = command("chain", run_chain, "pseudo-resistor chain figures from a DC sweep")
+    chain_command.add_argument("--pairs", type=int, required=True)
+    chain_command.add_argument("--instance", default="xdut")
+    chain_command.add_argument("--legs", choices=["a", "ab", "ac", "abc"], required=True)
     return parser
 
 

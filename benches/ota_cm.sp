@@ -3,7 +3,7 @@ ota common-mode loop, lightest and heaviest load
 * CODE 3, 15.6 DB
 vdda vdda 0 {vdd}
 iba vdda ba 5u
-xa_ota inpa inma outpa outna cma_pin ba vdda 0 ota
+xa_ota inpa inma outpa outna cma_pin ba vdda 0 bpa bna bpa bna ota
 xa_cmfb outpa outna cma ba vdda 0 cmfb
 cfpa outpa inma 5p
 cfna outna inpa 5p
@@ -23,7 +23,7 @@ istna 0 outna dc 0 pulse(0 0.2u 5u 10n 10n 1 2)
 * CODE 0, 0 DB
 vddb vddb 0 {vdd}
 ibb vddb bb 5u
-xb_ota inpb inmb outpb outnb cmb_pin bb vddb 0 ota
+xb_ota inpb inmb outpb outnb cmb_pin bb vddb 0 bpb bnb bpb bnb ota
 xb_cmfb outpb outnb cmb bb vddb 0 cmfb
 cfpb outpb inmb 30p
 cfnb outnb inpb 30p

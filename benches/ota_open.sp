@@ -4,7 +4,7 @@ ota open loop, loop gain, noise and distortion at the 0 dB load
 * The inputs follow the opposite outputs below 1 nHz only, through buffers that also take the gate leakage.
 vddo vddo 0 {vdd}
 ibo vddo bo 5u
-xo_ota inpo inmo outpo outno cmo bo vddo 0 ota
+xo_ota inpo inmo outpo outno cmo bo vddo 0 bpo bno bpo bno ota
 xo_cmfb outpo outno cmo bo vddo 0 cmfb
 rlpp outno fbop 1g
 rlpm outpo fbom 1g
@@ -22,7 +22,7 @@ cln outno 0 17.5p
 * the DC paths here are noiseless 800 MOhm resistors from the same slow buffers.
 vddn vddn 0 {vdd}
 ibn vddn bn 5u
-xn_ota inpn inmn outpn outnn cmn bn vddn 0 ota
+xn_ota inpn inmn outpn outnn cmn bn vddn 0 bpn bnn bpn bnn ota
 xn_cmfb outpn outnn cmn bn vddn 0 cmfb
 rlnp outnn fbnp 1g
 rlnm outpn fbnm 1g
@@ -41,7 +41,7 @@ clnn2 outnn 0 17.5p
 * LOOP AT 0 DB
 vddl vddl 0 {vdd}
 ibl vddl bl 5u
-xl_ota inpl inml outpl outnl cml bl vddl 0 ota
+xl_ota inpl inml outpl outnl cml bl vddl 0 bpl bnl bpl bnl ota
 xl_cmfb outpl outnl cml bl vddl 0 cmfb
 cfp outpl fbm 30p
 cfn outnl fbp 30p

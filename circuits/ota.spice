@@ -1,4 +1,4 @@
-.subckt ota inp inm outp outn cmfb ibias vdd vss
+.subckt ota inp inm outp outn cmfb ibias vdd vss boostp boostn cascp cascn
 
 * REFERENCE
 xmrt ibias ibias vfref vss sg13_lv_nmos w=150u l=0.5u ng=15  ; holds vfref near 4.5 UT
@@ -31,24 +31,28 @@ xmscp foldp cmfb vss vss sg13_lv_nmos w=33u l=4u ng=11  ; 11 uA under common-mod
 xmscn foldn cmfb vss vss sg13_lv_nmos w=33u l=4u ng=11  ; 11 uA under common-mode control
 
 * OUTPUT BRANCHES
-xmncp outp gbp foldp vss sg13_lv_nmos w=80u l=1u ng=8  ; low VGS for the booster headroom
-xmncn outn gbn foldn vss sg13_lv_nmos w=80u l=1u ng=8  ; low VGS for the booster headroom
+xmncp outp cascp foldp vss sg13_lv_nmos w=80u l=1u ng=8  ; low VGS for the booster headroom
+xmncn outn cascn foldn vss sg13_lv_nmos w=80u l=1u ng=8  ; low VGS for the booster headroom
 xmpcp outp vbpc srcp vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; 5 uA
 xmpcn outn vbpc srcn vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; 5 uA
 xmptp srcp vbpf vdd vdd sg13_lv_pmos w=80u l=4u ng=10  ; 5 uA, long for flicker
 xmptn srcn vbpf vdd vdd sg13_lv_pmos w=80u l=4u ng=10  ; 5 uA, long for flicker
 
 * CASCODE BOOSTERS
+* Each booster's output and its cascode gate are separate ports, joined by the level above, so a
+* testbench can open the booster loop on the drawn cell too.
 xmbtp btp vbpf vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 1 uA
-xmbap gbp foldp btp btp sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area for flicker
+xmbap boostp foldp btp btp sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area for flicker
 xmbbp bdp vfref btp btp sg13_lv_pmos w=16u l=4u ng=2
 xmblp bdp bdp vss vss sg13_lv_nmos w=8u l=8u ng=1  ; area for flicker
-xmbmp gbp bdp vss vss sg13_lv_nmos w=8u l=8u ng=1
+xmbmp boostp bdp vss vss sg13_lv_nmos w=8u l=8u ng=1
+xccp boostp vss cap_cmim w=10u l=10u  ; 0.15 pF, lowers the booster crossing for phase margin
 xmbtn btn vbpf vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 1 uA
-xmban gbn foldn btn btn sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area for flicker
+xmban boostn foldn btn btn sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area for flicker
 xmbbn bdn vfref btn btn sg13_lv_pmos w=16u l=4u ng=2
 xmbln bdn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1  ; area for flicker
-xmbmn gbn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1
+xmbmn boostn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1
+xccn boostn vss cap_cmim w=10u l=10u  ; 0.15 pF, lowers the booster crossing for phase margin
 
 * WIRE LOADS
 xcwop outp vss cparasitic c=20f
@@ -57,8 +61,8 @@ xcwfp foldp vss cparasitic c=10f
 xcwfn foldn vss cparasitic c=10f
 xcwsp srcp vss cparasitic c=5f
 xcwsn srcn vss cparasitic c=5f
-xcwgp gbp vss cparasitic c=5f
-xcwgn gbn vss cparasitic c=5f
+xcwgp boostp vss cparasitic c=5f
+xcwgn boostn vss cparasitic c=5f
 xcwt tail vss cparasitic c=10f
 xcwdp dpp vss cparasitic c=5f
 xcwdn dpn vss cparasitic c=5f

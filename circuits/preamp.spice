@@ -35,7 +35,7 @@ xwoutp outp vss cparasitic c=50f
 xwoutn outn vss cparasitic c=50f
 
 * AMPLIFIER
-xota sumn sump outp outn cmfb ibias vdd vss ota   ; INP reaches sumn, so OUTP follows INP
+xota sumn sump outp outn cmfb ibias vdd vss boostp boostn boostp boostn ota   ; INP reaches sumn, so OUTP follows INP
 xcmfb outp outn cmfb ibias vdd vss cmfb
 xbank outp outn sump sumn g0 g1 g0b g1b vdd vss capbank
 .ends amplifier

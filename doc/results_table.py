@@ -1,4 +1,4 @@
-"""Writes the results table of README.md from a sign-off run's values.csv."""
+"""Writes the results and corners tables of README.md from a sign-off run's values.csv."""
 
 import csv
 import sys
@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 START, END = "<!-- results: written by doc/results_table.py -->", "<!-- end of results -->"
-CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
+CORNERS_FILE = "signoff/corners.toml"
+KILO_FROM_HZ = 1e4
 
 
 def read_values(path):
@@ -16,11 +17,19 @@ def read_values(path):
             if set(record) != {"row", "where", "value", "unit", "netlist"}:
                 raise SystemExit(f"results_table: error: {path} has columns {sorted(record)}")
             corner = record["where"].split()[0]
-            entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"], "values": {}})
+            entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlists": set(), "values": {}})
+            entry["netlists"].add(record["netlist"])
             entry["values"].setdefault(corner, []).append(float(record["value"]))
     if not rows:
         raise SystemExit(f"results_table: error: {path} holds no figures")
     return rows
+
+
+def read_corners(path):
+    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not corners:
+        raise SystemExit(f"results_table: error: {path} names no corner")
+    return corners
 
 
 def limits(path):
@@ -32,27 +41,52 @@ def limits(path):
     return found
 
 
-def cell(values):
+def display_unit(entry):
+    every = [value for values in entry["values"].values() for value in values]
+    if entry["unit"] == "Hz" and min(every) >= KILO_FROM_HZ:
+        return "kHz", 1e-3
+    return entry["unit"], 1.0
+
+
+def cell(values, scale):
     if not values:
         return ""
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+    low, high = f"{min(values) * scale:.4g}", f"{max(values) * scale:.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
-def table(rows, bounds, run):
-    lines = [f"Figures from `{run}`, simulated on the schematics (no layout is drawn yet). A range gives "
-             "the least and greatest of several values (mismatch samples, codes or instances).", "",
-             "| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From |",
-             "|---" * (len(CORNERS) + 4) + "|"]
+def results(rows, bounds, corners, run):
+    names = [corner["name"] for corner in corners]
+    sources = set().union(*(entry["netlists"] for entry in rows.values()))
+    one_source = len(sources) == 1
+    intro = f"Figures from `{run}`"
+    intro += f", all simulated on the {sources.pop()} netlists." if one_source else "."
+    lines = [intro + " A range gives the least and greatest of several values (mismatch samples, codes "
+             "or instances).", "",
+             "| Row | Limit | " + " | ".join(names) + " | Unit |" + ("" if one_source else " From |"),
+             "|---" * (len(names) + 3 + (not one_source)) + "|"]
     for name, entry in rows.items():
         values = entry["values"]
-        samples = [corner for corner in values if corner not in CORNERS]
-        if samples:
-            raise SystemExit(f"results_table: error: row {name} has an unknown corner {samples[0]}")
-        lines.append(f"| {name} | {bounds.get(name, '')} | " + " | ".join(cell(values.get(corner, [])) for corner in CORNERS)
-                     + f" | {entry['unit']} | {entry['netlist']} |")
-    return "\n".join(lines)
+        unknown = [corner for corner in values if corner not in names]
+        if unknown:
+            raise SystemExit(f"results_table: error: row {name} has an unknown corner {unknown[0]}")
+        unit, scale = display_unit(entry)
+        line = f"| {name} | {bounds.get(name, '')} | " + " | ".join(
+            cell(values.get(corner, []), scale) for corner in names) + f" | {unit} |"
+        if not one_source:
+            line += " " + ", ".join(sorted(entry["netlists"])) + " |"
+        lines.append(line)
+    return lines
+
+
+def corner_table(corners):
+    lines = ["", "The corners, from `signoff/corners.toml`:", "",
+             "| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
+    return lines
 
 
 def main(arguments):
@@ -64,7 +98,9 @@ def main(arguments):
         raise SystemExit(f"results_table: error: {readme} needs one pair of result markers")
     head, rest = text.split(START)
     _, tail = rest.split(END)
-    body = table(read_values(values), limits(limits_path) | limits("signoff/preamp.toml"), run)
+    corners = read_corners(CORNERS_FILE)
+    bounds = limits(limits_path) | limits("signoff/preamp.toml")
+    body = "\n".join(results(read_values(values), bounds, corners, run) + corner_table(corners))
     Path(readme).write_text(f"{head}{START}\n{body}\n{END}{tail}")
 
 

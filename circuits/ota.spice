@@ -46,13 +46,13 @@ xmbap boostp foldp btp btp sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area
 xmbbp bdp vfref btp btp sg13_lv_pmos w=16u l=4u ng=2
 xmblp bdp bdp vss vss sg13_lv_nmos w=8u l=8u ng=1  ; area for flicker
 xmbmp boostp bdp vss vss sg13_lv_nmos w=8u l=8u ng=1
-xccp boostp vss cap_cmim w=10u l=10u  ; 0.15 pF, lowers the booster crossing for phase margin
+xccp vdd boostp vdd vdd sg13_lv_pmos w=4u l=3u  ; gate capacitor, lowers the booster crossing for phase margin
 xmbtn btn vbpf vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 1 uA
 xmban boostn foldn btn btn sg13_lv_pmos w=16u l=4u ng=2  ; inverting input, area for flicker
 xmbbn bdn vfref btn btn sg13_lv_pmos w=16u l=4u ng=2
 xmbln bdn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1  ; area for flicker
 xmbmn boostn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1
-xccn boostn vss cap_cmim w=10u l=10u  ; 0.15 pF, lowers the booster crossing for phase margin
+xccn vdd boostn vdd vdd sg13_lv_pmos w=4u l=3u  ; gate capacitor, lowers the booster crossing for phase margin
 
 * WIRE LOADS
 xcwop outp vss cparasitic c=20f

@@ -224,3 +224,39 @@ Replica loop with three-finger pairs
 - **Fix:** wire loads of 9 fF on the middle node, 6 fF on the gate node and 15 fF on the follower
   well. ``prtrack_step`` then gave 4.0 % at typ, 4.0 % at slow_hot and 6.7 % at fast_hot. The
   damping depends on these estimates, so the row must be rerun on the extracted layout.
+
+Operating-point cost
+--------------------
+
+- **Failed:** the operating point took most of every deck's time. At typ ``hp`` ran 93 s, and a
+  single preamplifier instance needed 1,431 Newton iterations (12 s) for its operating point.
+- **Cause:** direct Newton iteration from ngspice's starting point never converges on this
+  circuit. We ran it on the blocks alone: ``prtrack`` failed after 1,000 iterations, and so did
+  the OTA with its CMFB. With guesses for all of the chain's 340 inner nodes ``prtrack`` alone
+  converged in 17 iterations, but the whole preamplifier still failed without guesses for every
+  OTA node too. The former ``itl1=1000`` only made each failed attempt longer, because gmin
+  stepping then converged in about 430 iterations every time.
+- **Fix:** ``noopiter`` in the sign-off's ngspice options, so gmin stepping starts at once. One
+  instance now needs 431 iterations (3.8 s) and ``hp`` at typ runs in 45 s with the same corners
+  to four digits.
+
+Finger width of the kit's MOS
+-----------------------------
+
+- **Failed:** with the input pair at 16 fingers of 25 um and the tail at 4 fingers of 71 um, to cut
+  the extracted device count, the OTA's output collapsed to 27 mV (``ota_open``, typ).
+- **Cause:** the kit's PSP model loses current per micrometre above about 15 um per finger. A
+  284u/2u PMOS at VSG = 0.5 V passes 162 uA with 71 fingers and 5.4 uA with 4.
+- **Fix:** every finger stays at 10 um or less, so the pair keeps 40 fingers of 10 um and the tail
+  71 of 4 um.
+
+Booster loops
+-------------
+
+- **Failed:** opened at the cascode gate in the amplifier at 0 dB, the gain-boost loops had 46.2 to
+  49.5 degrees of phase margin at 4.1 to 5.3 MHz (``ota_boost``, locked corners and crossings),
+  and the extraction's wiring would lower it further.
+- **Cause:** the booster's output node had only the cascode's gate on it, so its crossing sat
+  close to the poles of the folding node and of the booster's own mirror.
+- **Fix:** a 4u/3u PMOS gate capacitor on each booster output. The margin is now 55.6 to
+  56.4 degrees at 2.8 to 3.2 MHz, and ``stability`` at typ is unchanged (0.59 % overshoot).

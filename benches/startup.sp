@@ -34,11 +34,16 @@ con outn 0 2p
 op
 let target_p = v(outp)
 let target_n = v(outn)
-echo "$&target_p,$&target_n" > startup_target.txt
-save outp outn
-tran 20u 200m 0 20u uic
+let target_sp = v(xdut.sump)
+let target_sn = v(xdut.sumn)
+echo "$&target_p,$&target_n,$&target_sp,$&target_sn" > startup_target.txt
+save outp outn xdut.sump xdut.sumn
+* No uic: with the noopiter option, ngspice finds no initial solution after uic and stops at
+* the first time point. The transient's own operating point at time 0, with every source at
+* 0 V, is the unpowered state.
+tran 20u 200m 0 20u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(outp) v(outn)
+wrdata startup.dat v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
 .endc
 .end

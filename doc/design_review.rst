@@ -108,8 +108,8 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - The start-up row passes when the circuit powers up into a stuck state, because the final
        values could be a rail.
      - dead part reported as started
-     - The start-up measurement fails unless both final outputs lie within 20 mV of the
-       operating point solved for the same corner and code.
+     - The start-up measurement fails unless both outputs and both summing nodes end within
+       20 mV of the operating point solved for the same corner and code.
      - Row startup, and the unit test of ``twill settle`` with a stuck final state.
    * - S3
      - No bench shows the replica loops' stability, and small-signal rows cannot see ringing.

@@ -198,6 +198,28 @@ Start-up transient
   removed it, which suits a circuit whose pseudo-resistors carry a few nA. Breakpoints every
   0.5 us, gmin, rshunt, trapezoidal integration and more iterations a step did not help.
 
+Start-up of the summing nodes
+-----------------------------
+
+- **Failed:** once ``startup`` judged the summing nodes as well as the outputs, the deck stopped
+  at its first time point ("Timestep too small; initial timepoint") at typ and slow_cold. Under
+  the former options (itl1=1000 in place of noopiter) the same deck gave 22.8 ms at slow_cold,
+  with the summing nodes still 40 mV above their operating point 1 ms after power-up.
+- **Cause:** with ``uic`` and the noopiter option, ngspice begins the transient without an
+  initial solution. The ``uic`` start was not an unpowered circuit either. Its first point had
+  the outputs at 0.35 to 0.40 V with no supply, and they overshot to 0.76 V. When the replica
+  loops wake, 70 to 150 us after the ramp at slow_cold, the pair gates rise to about 1 V for some
+  50 us and tie each summing node to its output. From the ``uic`` start the outputs were still
+  slewing at that time, so the summing nodes kept their error and lost it with the chain's time
+  constant of about 31 ms.
+- **Fix:** the transient starts from its own operating point at time 0, where every source and
+  every node is at 0 V. The outputs settle before the gates wake, and the summing nodes land on
+  them. ``startup`` now gives 0.10 ms at slow_cold, 0.082 ms at slow_hot, 13.4 ms at typ and
+  20.2 ms at fast_hot. At typ and fast_hot the summing nodes end 28 and 65 mV above the outputs,
+  because the leakage into them flows through the chains, and that offset builds up with the
+  chain's time constant. A probe with a 1 ms supply ramp brought the wake-up before the outputs
+  had settled and gave 42.9 ms at slow_cold.
+
 CM step through the sense network
 ---------------------------------
 

@@ -3,8 +3,8 @@ xe1 a g m vss sg13_lv_nmos w=12u l=1u ng=3   ; weak inversion at 4.7 to 28 nA, t
 xe2 b g m vss sg13_lv_nmos w=12u l=1u ng=3   ; matched to xe1
 
 * MIDDLE-NODE COPY
-xf n m x x sg13_lv_pmos w=3u l=4u ng=3   ; VSG above 4 UT at fast_hot
-xf2 y y x x sg13_lv_pmos w=3u l=4u ng=3   ; matched to xf
+xf n m x x sg13_lv_pmos w=1.5u l=4u ng=3   ; narrow for VSD at sf 1.14 V 70 C, VDD - x bounds it at slow_cold
+xf2 y y x x sg13_lv_pmos w=1.5u l=4u ng=3   ; matched to xf
 xsx x vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=12   ; 2 Iu in unit fingers
 xnf n n vss vss sg13_lv_nmos w=0.9u l=150u ng=3   ; senses Iu in xf, long for VGS at fast_hot
 xsy y n vss vss sg13_lv_nmos w=1.8u l=150u ng=6   ; 2 Iu, long for low DIBL

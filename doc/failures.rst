@@ -224,3 +224,16 @@ Replica loop with three-finger pairs
 - **Fix:** wire loads of 9 fF on the middle node, 6 fF on the gate node and 15 fF on the follower
   well. ``prtrack_step`` then gave 4.0 % at typ, 4.0 % at slow_hot and 6.7 % at fast_hot. The
   damping depends on these estimates, so the row must be rerun on the extracted layout.
+
+Middle-node copy at sf
+----------------------
+
+- **Failed:** row prtrack_saturation read 3.62 UT at the crossing corner sf_1v14_70c_wcs
+  (``prtrack_dc``, code 0, OUTP at VCM - 0.225 V), against at least 4 UT.
+- **Cause:** the least term was the source-drain voltage of F. At the low end of the swing the
+  fast PMOS puts X low while the slow long sense diode puts N high. tt, fs and ff gave 4.4 to
+  5.2 UT at the same supply and temperature.
+- **Fix:** F and F2 went from 3u/4u to 1.5u/4u, which raises their VSG by about 0.8 UT. A wider
+  sense diode was no option, because N sits at 4.41 UT at fast_hot. VDD - X at slow_cold now
+  bounds F's size from the other side. ``prtrack_dc`` gives at least 4.37 UT at the four corners
+  and the 24 crossing corners (4.42 UT at sf_1v14_70c_wcs, 4.37 UT at slow_cold).

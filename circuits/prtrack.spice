@@ -1,24 +1,28 @@
 .subckt prpair a b vbp vdd vss
-xe1 a g m vss sg13_lv_nmos w=12u l=1u ng=3   ; weak inversion at 4.7 to 28 nA, three fingers like every pair device
-xe2 b g m vss sg13_lv_nmos w=12u l=1u ng=3   ; matched to xe1
+xe1 a g m vss sg13_lv_nmos w=12u l=1u ng=1   ; weak inversion at 4.7 to 28 nA
+xe2 b g m vss sg13_lv_nmos w=12u l=1u ng=1   ; matched to xe1
 
 * MIDDLE-NODE COPY
-xf n m x x sg13_lv_pmos w=1.5u l=4u ng=3   ; narrow for VSD at sf 1.14 V 70 C, VDD - x bounds it at slow_cold
-xf2 y y x x sg13_lv_pmos w=1.5u l=4u ng=3   ; matched to xf
-xsx x vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=12   ; 2 Iu in unit fingers
-xnf n n vss vss sg13_lv_nmos w=0.9u l=150u ng=3   ; senses Iu in xf, long for VGS at fast_hot
-xsy y n vss vss sg13_lv_nmos w=1.8u l=150u ng=6   ; 2 Iu, long for low DIBL
+* At nA the kit's current per width depends strongly on the finger width (a PMOS at L = 10 um
+* passes 15 to 35 % less with 6 um fingers than with 0.5 um ones), so each mirror keeps one
+* finger width. xnf, xsy and xsg stay at 0.45 um, because wider fingers raise the drain-voltage
+* effect of xsy and with it the drift of R over the swing.
+xf n m x x sg13_lv_pmos w=1.6u l=4u ng=1   ; narrow for VSD at sf 1.14 V 70 C, VDD - x bounds it at slow_cold
+xf2 y y x x sg13_lv_pmos w=1.6u l=4u ng=1   ; matched to xf
+xsx x vbp vdd vdd sg13_lv_pmos w=6u l=9u ng=1   ; 2 Iu in one 6 um finger
+xnf n n vss vss sg13_lv_nmos w=0.9u l=150u ng=2   ; senses Iu in xf, long for VGS at fast_hot
+xsy y n vss vss sg13_lv_nmos w=1.8u l=150u ng=4   ; 2 Iu, long for low DIBL
 
 * REPLICA AND CASCODE
-xd z g y vss sg13_lv_nmos w=9u l=1u ng=3   ; narrower than an element to offset its DIBL
-xc g y z vdd sg13_lv_pmos w=1.5u l=4u ng=3   ; sets VDS of xd, body on VDD halves the R drift over the swing
-xsz z vbp vdd vdd sg13_lv_pmos w=4.5u l=10u ng=9   ; 3 Iu/2 in unit fingers
-xsg g n vss vss sg13_lv_nmos w=0.9u l=300u ng=3   ; Iu/2 at twice the length of xnf, so xd carries Iu
+xd z g y vss sg13_lv_nmos w=9.5u l=1u ng=1   ; narrower than an element to offset its DIBL, width sets R
+xc g y z vdd sg13_lv_pmos w=0.75u l=2u ng=1   ; small gate on y damps the replica loop, body on VDD halves the R drift
+xsz z vbp vdd vdd sg13_lv_pmos w=6u l=12u ng=1   ; 3 Iu/2 by length against xsx
+xsg g n vss vss sg13_lv_nmos w=0.9u l=300u ng=2   ; Iu/2 at twice the length of xnf, so xd carries Iu
 
 * WIRE AND WELL LOADS
-xwm m vss cparasitic c=9f   ; three-finger elements
-xwg g vss cparasitic c=6f   ; both element gates
-xwx x vss cparasitic c=15f   ; well of xf and xf2
+xwm m vss cparasitic c=5f   ; one source strip shared by the elements, and the xf gate
+xwg g vss cparasitic c=4f   ; both element gates
+xwx x vss cparasitic c=9f   ; well of xf and xf2
 .ends prpair
 
 .subckt prtrack outp outn sump sumn g0 g0b g1 g1b itune vdd vss
@@ -55,7 +59,7 @@ xtb lb g0i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1   ; PMOS off leakage is low at 
 xtc lc g1i vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * DISTRIBUTION
-xp0 vbp vbp vdd vdd sg13_lv_pmos w=45.5u l=10u ng=91   ; unit fingers, count sets R at 27 C
+xp0 vbp vbp vdd vdd sg13_lv_pmos w=48u l=9.5u ng=8   ; 91/12 of the W/L of xsx
 
 * CHAIN OUTP
 xp1 outp cp1 vbp vdd vss prpair

@@ -237,3 +237,42 @@ Middle-node copy at sf
   sense diode was no option, because N sits at 4.41 UT at fast_hot. VDD - X at slow_cold now
   bounds F's size from the other side. ``prtrack_dc`` gives at least 4.37 UT at the four corners
   and the 24 crossing corners (4.42 UT at sf_1v14_70c_wcs, 4.37 UT at slow_cold).
+
+Replica and elements at one finger
+----------------------------------
+
+- **Failed:** with the elements and D at one finger each (12 um and 9 um), ``prtrack_dc`` gave
+  40.3 MOhm at code 0 at typ against 44.1 MOhm with three fingers, and 5 to 10 % less than
+  before over the corners.
+- **Cause:** the kit's narrow-width behaviour at nA. D went from 3 um to 9 um fingers and the
+  elements from 4 um to 12 um, which moved D's current against the elements'. The same pair with
+  only these two devices back at three fingers gave 45.2 MOhm.
+- **Fix:** D widened to 9.5 um. ``prtrack_dc`` gives 44.0 MOhm at typ and 41.9 to 51.7 MOhm over
+  the four corners, against 41.5 to 51.4 MOhm with three-finger pairs.
+
+Sense mirror with wide fingers
+------------------------------
+
+- **Failed:** with the sense diode, the Y sink and the G sink at 0.9 um fingers (one finger
+  each, two for the Y sink), the deviation from the tanh law in ``prtrack_dc`` rose from 2.70 to
+  3.28 % at typ and from 3.25 to 3.79 % at slow_cold.
+- **Cause:** the Y sink's current rises with its drain voltage faster with wide fingers (3.2 %
+  instead of 2.5 % from 0.25 to 0.6 V at typ). Y follows the node level, so the split between F
+  and F2, the offset of Y against the middle node and with it R drifted more over the swing
+  (4.1 % instead of 3.5 % over 0.2 V of common level at typ).
+- **Fix:** 0.45 um fingers, two for the sense diode and the G sink and four for the Y sink.
+  ``prtrack_dc`` gives 2.90 % at typ and 3.40 % at slow_cold.
+
+Replica loop with one-finger pairs
+----------------------------------
+
+- **Failed:** with wire loads estimated for one-finger pairs (5 fF on the middle node, 4 fF on
+  the gate node, 10 fF on the follower well), row prtrack_loop read 8.3 % at fast_hot
+  (``prtrack_step``, code 0, pair 12), against 5.0 % with the three-finger loads.
+- **Cause:** after a step the sense node N dips and recovers slowly, and Y and G overshoot
+  meanwhile. On the three-finger pair at fast_hot the overshoot grew with capacitance on Y, X, Z
+  and G (10 fF more on Y gave 8.2 % instead of 6.7 %) and fell with capacitance on the middle
+  node (9 fF more gave 0.01 %). The gate of the cascode Mc (1.5u/4u) sits on Y.
+- **Fix:** Mc at 0.75u/2u, the same W/L with a quarter of the gate. ``prtrack_step`` gives 2.3
+  to 6.0 % over the four corners. The damping still depends on the middle-node estimate, so the
+  row must be rerun on the extracted layout.

@@ -13,12 +13,12 @@ xcbp sense outp cap_cmim w=44.7u l=44.7u  ; 3 pF, well above the sense node load
 xcbn sense outn cap_cmim w=44.7u l=44.7u
 
 * REFERENCE
-xrtop vdd vref vss rhigh w=0.5u l=257.4u  ; about 1 uA
-xrbot vref vss vss rhigh w=0.5u l=148.5u  ; 0.366 VDD
+xrtop vdd vref vss rhigh w=1u l=537.2u  ; about 1 uA, 1 um wide because its mismatch moves the output CM directly
+xrbot vref vss vss rhigh w=1u l=310u  ; 0.366 VDD
 
 * REFERENCE REPLICA
-* The reference gate is fed through half of the sense network, so a step of
-* VCM_REF reaches both gates with the same capacitive division.
+* The integrator's reference gate is fed through half of the sense network, so a
+* step of VCM_REF reaches both of its inputs with the same capacitive division.
 xrr1 vref rr1 vss rhigh w=0.5u l=1015u  ; one sense leg
 xrr2 rr1 rr2 vss rhigh w=0.5u l=1015u
 xrr3 rr2 rr3 vss rhigh w=0.5u l=1015u
@@ -35,11 +35,25 @@ xmtail ctail pb vdd vdd sg13_lv_pmos w=64u l=2u ng=16  ; 8 uA
 xrds ctail ss vss rhigh w=0.5u l=6.8u  ; degeneration, sets loop gain
 xrdr ctail sr vss rhigh w=0.5u l=6.8u
 xmsense dsense sense ss ctail sg13_lv_pmos w=80u l=0.25u ng=8  ; small gate load on the sense node
-xmref cmfb refg sr ctail sg13_lv_pmos w=80u l=0.25u ng=8  ; matches the sense device
+xmref cmfb target sr ctail sg13_lv_pmos w=80u l=0.25u ng=8  ; matches the sense device
 xmdst dsense dsense xs vss sg13_lv_nmos w=120u l=0.5u ng=12  ; balances the pair
 xmdsb xs dsense vss vss sg13_lv_nmos w=12u l=4u ng=4
 xmdrt cmfb cmfb xr vss sg13_lv_nmos w=120u l=0.5u ng=12  ; sink drain voltage at vfref
 xmdrb xr cmfb vss vss sg13_lv_nmos w=12u l=4u ng=4  ; 4 of 11 sink fingers
+
+* INTEGRATOR
+* The error pair's reference gate is integrated from sense - refg, so the DC error
+* is this stage's offset and not the sink imbalance over the pair's low gain. VCM_REF
+* reaches the pair only through the integrator, because an integrator in parallel
+* with the pair would unwind the pair's error after every step and overshoot.
+xmitail itail pb vdd vdd sg13_lv_pmos w=1u l=12u ng=1  ; about 25 nA, with xcint a time constant near 6 us
+xmisense target sense itail itail sg13_lv_pmos w=6u l=6u ng=1  ; area for offset
+xmiref idiode refg itail itail sg13_lv_pmos w=6u l=6u ng=1
+xmidt idiode idiode ilow vss sg13_lv_nmos w=4u l=2u ng=1  ; cascode, holds iout near ilow
+xmidb ilow ilow vss vss sg13_lv_nmos w=1u l=40u ng=1  ; long, keeps VDS above 4 UT at fast_hot
+xmiot target idiode iout vss sg13_lv_nmos w=4u l=2u ng=1
+xmiob iout ilow vss vss sg13_lv_nmos w=1u l=40u ng=1
+xcint target vss cap_cmim w=44.7u l=44.7u  ; 3 pF, below 2 pF the CM step overshoots at code 0
 
 * WIRE LOADS
 xcws sense vss cparasitic c=10f
@@ -47,5 +61,6 @@ xcwr refg vss cparasitic c=5f
 xcwbp outp vss cparasitic c=40f  ; bottom plates
 xcwbn outn vss cparasitic c=40f
 xcwc cmfb vss cparasitic c=10f
+xcwt target vss cparasitic c=5f
 
 .ends cmfb

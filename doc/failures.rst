@@ -224,3 +224,45 @@ Replica loop with three-finger pairs
 - **Fix:** wire loads of 9 fF on the middle node, 6 fF on the gate node and 15 fF on the follower
   well. ``prtrack_step`` then gave 4.0 % at typ, 4.0 % at slow_hot and 6.7 % at fast_hot. The
   damping depends on these estimates, so the row must be rerun on the extracted layout.
+
+Output common mode under mismatch
+---------------------------------
+
+With 20 fixed-seed mismatch samples at rest and code 3 (``cm_rest``), the output CM spread
+from 0.459 to 0.514 V at ss, 1.32 V, 0 C (wcs), and 6 samples lay above 0.50 V. At typ it
+spread from 0.415 to 0.460 V. With the mismatch of one block at a time (12 samples at typ),
+the OTA alone gave a sigma of 12.8 mV and the CMFB alone 6.3 mV. The OTA's bias references
+alone, which set its PMOS currents against its NMOS sinks, gave 13.3 mV. The error pair with
+diode loads and 20 kOhm degeneration turns the sense error into sink current with only about
+35 uS a side, so every imbalance between the OTA's sources and sinks reaches the output
+divided by that. The CM loop needed DC gain. We made three attempts.
+
+1. A slow integrator in parallel with the error pair stole a trim current from the cmfb
+   diode, with the CMFB tail raised to 10 uA to leave room for it. At rest it held the 20
+   samples at ss, 1.32 V, 0 C to 0.476 to 0.486 V, but ``stability`` at code 0 read 16.3 % at
+   typ and 20.1 % at slow_cold (20 nA, 2 pF). During the VCM_REF step the integrator collects
+   the fast loop's error and must then unwind it, and after the step it also removes the
+   pair's own error, which a 10 mV supply step moves by 0.08 to 0.18 mV. With 5 pF the
+   overshoot was still 7.1 % at typ.
+2. The integrator then drove the error pair's reference gate, so VCM_REF reaches the pair
+   only through it. With a self-cascoded NMOS mirror as its load the nominal error was
+   -1.0 to -2.3 mV (``cm_rest``, slow_cold to fast_hot), because the mirror's bottom devices
+   sat at about 2 UT. A PMOS follower that would have shifted the integrator node down to the
+   mirror's level failed as well. Its VSG rises at ss and 0 C, where the needed shift falls,
+   and slow_cold read a 31 mV error.
+3. A cascode mirror with 1u/40u bottom devices brought the nominal error to -0.42 mV at
+   fast_hot and under 0.1 mV at the other corners. With 2 pF on the integrator node, the CM
+   step at code 0 still overshot by 2.4 % at typ and 4.9 % at slow_cold, because the slower CM
+   response at code 0 (about 1.3 us) lags inside the integrator's loop.
+
+The fix is attempt 3 with 3 pF on the integrator node, about 25 nA in the integrator and a
+reference divider 1 um wide, because its ratio mismatch moves the output CM directly.
+``cm_rest`` now gives 0.480 to 0.487 V at ss, 1.32 V, 0 C (wcs and bcs) and 0.436 to 0.443 V
+at typ, a sigma of 1.6 mV, of which 0.9 mV is the integrator's offset. The CM loop keeps at
+least 76.6 degrees of phase margin (``ota_cm``). A VCM_REF step now settles with the
+integrator's time constant of about 6 us, so the output CM is still moving a little at the
+end of the ``stability`` record.
+
+``ota_cm`` now prints overshoot and tail figures of several thousand percent. Its current step
+settles to 0.07 to 0.46 mV after 25 us instead of 4.5 to 7.3 mV, and the bench divides by
+that step.

@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/preamp.toml
+CONFIGS := signoff/preamp.toml signoff/crossed.toml
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
 .PHONY: all setup typ test check clean
@@ -22,10 +23,10 @@ typ: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, and any that fails fails the target.
 check: test
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by reviewers who saw only the
 specification and the plan. The first review gave findings R1 to R12, whose fixes are in the
-architecture. The second gave S1 to S3. Each row names the failing case, its severity, the fix
+architecture. The second gave S1 to S3. The built schematic was then reviewed by running the
+benches at the crossings of the specification's ranges and under mismatch, which gave T1 to T5. Each row names the failing case, its severity, the fix
 we took and the bench or row that covers it. "Row" means a row of the specification's limits
 judged by ``signoff run`` at every corner unless the row names fewer.
 
@@ -118,3 +119,46 @@ judged by ``signoff run`` at every corner unless the row names fewer.
        constant and prints the worst replica-loop overshoot at codes 0 and 3, judged by the
        project's own row prtrack_loop (at most 10 %) at every corner.
      - Row prtrack_loop.
+   * - T1
+     - At sf, 1.14 V, 70 C, code 0 and the negative output peak, the follower of the middle-node
+       copy (xf) had 3.62 UT across it. The fast PMOS lowers its source and the slow NMOS sense
+       diode raises its drain.
+     - fails prtrack_saturation at a crossing
+     - xf and xf2 narrowed to 1.6u/4u, so they take more VSG together. The least margin over the
+       locked corners and 24 crossings is now at slow_cold.
+     - Row prtrack_saturation at every locked corner, and in ``signoff/crossed.toml`` at sf,
+       1.14 V, 70 C.
+   * - T2
+     - With 12 fixed-seed samples at ss, 1.32 V, 0 C the output CM at rest spread from 0.474 to
+       0.515 V. The CMFB turned the sense error into sink current with only about 35 uS a side.
+     - leaves output_cm's range
+     - A slow integrator drives the error pair's reference gate, so the CM loop has DC gain and
+       the remaining error is the integrator's own offset. The reference divider is 1 um wide.
+     - The project's row output_cm_rest (bench ``cm_rest``, 20 samples) at typ, and in
+       ``signoff/crossed.toml`` at sf and ss, 1.32 V, 0 C.
+   * - T3
+     - The start-up figure timed only the outputs, while the summing nodes could take 80 to
+       120 ms to reach their operating point at slow_cold, code 3.
+     - hides a slow start
+     - ``startup`` judges both outputs and both summing nodes against the operating point the
+       same deck solves, and starts from the unpowered state. When the replica loops wake, the
+       pair gates tie each summing node to its output, so no circuit change was needed.
+     - Row startup.
+   * - T4
+     - The gain-boost loops, opened at the cascode gate in the amplifier, had 46 to 50 degrees of
+       phase margin at 4.1 to 5.3 MHz, and no row covered them.
+     - stability not shown
+     - A 4u/3u PMOS gate capacitor on each booster output. The OTA brings each booster output
+       and its cascode gate out as separate ports, which the level above joins, so the loop can
+       be opened on the drawn cell.
+     - The project's row booster_pm (bench ``ota_boost``, at least 45 degrees) at every locked
+       corner and crossing.
+   * - T5
+     - Every deck spent most of its time in ngspice's operating point: direct Newton iteration
+       never converges here, and the deck then fell back to gmin stepping after 1,000 wasted
+       iterations.
+     - CI time
+     - ``noopiter``, so gmin stepping starts at once. An instance now needs about 430 iterations
+       in place of 1,431.
+     - The user time of ``.ci/run``.
+

@@ -89,7 +89,7 @@ make          # sets up and runs every bench of the specification at the typical
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
 ```
 
-`make check` is what CI runs (`.ci/run`). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make check` is what CI runs (`.ci/run`). It signs off two configurations: `signoff/preamp.toml` holds every row of the specification at the locked corners and the project's own rows, and `signoff/crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -98,6 +98,6 @@ make check    # sets up, runs the tests and the whole sign-off, then prints sign
 | `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier` |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the open items |
+| `signoff/` | the sign-off configurations, the locked limits and corners, and the open items |
 | `tests/` | pytest tests of the measurements, their inputs and the planted faults |
 | `doc/` | design review table and design failure notes |

@@ -44,40 +44,51 @@ Without ITUNE the chains lose their bias and the summing nodes their DC path. A 
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-Figures from `signoff run signoff/preamp.toml at commit a91f8cd, 2026-12-19`, simulated on the schematics (no layout is drawn yet). A range gives the least and greatest of several values (mismatch samples, codes or instances).
+Figures from `signoff run signoff/preamp.toml at commit c9b7432, 2026-12-20`, all simulated on the schematic netlists. A range gives the least and greatest of several values (mismatch samples, codes or instances).
 
-| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit | From |
-|---|---|---|---|---|---|---|---|
-| thd100_g0 | max -60 | -78.09 | -74.9 | -85.51 | -81.42 | dB | schematic |
-| thd100_stretch | max -70 (stretch) | -78.09 | -74.9 | -85.51 | -81.42 | dB | schematic |
-| thd1k_g0 | max -66 | -95 | -91.86 | -92.71 | -99.19 | dB | schematic |
-| thd1k_g15p6 | max -66 | -94.62 | -91.49 | -91.72 | -99.06 | dB | schematic |
-| noise_g15p6 | max 10 | 8.169 | 7.881 | 9.011 | 9.518 | uVrms | schematic |
-| noise_stretch | max 6 (stretch) | 8.169 | 7.881 | 9.011 | 9.518 | uVrms | schematic |
-| gain_g0 | min -0.3 max 0.3 | -0.003273 | -0.001399 | -0.001698 | -0.007887 | dB | schematic |
-| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB | schematic |
-| gain_g6 | min 5.7206 max 6.3206 | 6.024 | 6.026 | 6.025 | 6.018 | dB | schematic |
-| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.59 | 15.59 | 15.58 | dB | schematic |
-| hp_g0 | min 20 max 80 | 40.27 | 35.97 | 31.29 | 47.29 to 47.29 | Hz | schematic |
-| hp_g3p5 | min 20 max 80 | 40.23 | 35.74 | 31.25 | 47.19 | Hz | schematic |
-| hp_g6 | min 20 max 80 | 39.98 | 35.33 | 31.02 | 46.95 | Hz | schematic |
-| hp_g15p6 | min 20 max 80 | 39.2 | 33.78 | 30.16 | 45.6 | Hz | schematic |
-| hp_g0_mismatch | min 20 max 80 | 36.89 to 42.52 |  |  |  | Hz | schematic |
-| hp_g3p5_mismatch | min 20 max 80 | 37.89 to 41.39 |  |  |  | Hz | schematic |
-| hp_g6_mismatch | min 20 max 80 | 37.37 to 42.03 |  |  |  | Hz | schematic |
-| hp_g15p6_mismatch | min 20 max 80 | 35.38 to 43.7 |  |  |  | Hz | schematic |
-| bw_g15p6 | min 200000 | 4.441e+05 | 4.305e+05 | 3.485e+05 | 4.517e+05 | Hz | schematic |
-| power | max 200 | 87.99 |  |  |  | uW | schematic |
-| thd100_baseline | printed (stretch) | -21.13 |  |  |  | dB | schematic |
-| function_typ | max 0.5 | 0.0283 |  |  |  | dB | schematic |
-| function | max 0.5 | 0.0283 | 0.03174 | 0.02705 | 0.01703 | dB | schematic |
-| output_cm | min 0.4 max 0.5 | 0.4434 to 0.4438 | 0.4249 to 0.4251 | 0.4235 to 0.4236 | 0.4867 to 0.4871 | V | schematic |
-| stability_diff | max 10 | 0.5912 | 0.5149 | 0.4264 | 0.7169 | % | schematic |
-| stability_cm | max 10 | 0.0005694 to 0.02176 | 9.305e-05 to 0.007025 | 0.01065 to 0.02067 | 0.002566 to 0.04286 | % | schematic |
-| startup | max 0.1 | 0.0001208 | 0.0001664 | 0.0001446 | 7.678e-05 | s | schematic |
-| prtrack_loop | max 10 | 4.049 | 3.679 | 4.018 | 6.692 | % | schematic |
-| prtrack_saturation | min 4 | 6.835 | 4.475 | 5.062 | 4.407 | UT | schematic |
-| ota_gain | min 64 | 68.59 | 69.24 | 66.45 | 66.8 | dB | schematic |
+| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| thd100_g0 | max -60 | -79.8 | -76.8 | -90.41 | -83.68 | dB |
+| thd100_stretch | max -70 (stretch) | -79.8 | -76.8 | -90.41 | -83.68 | dB |
+| thd1k_g0 | max -66 | -95.82 | -92.73 | -92.89 | -100.4 | dB |
+| thd1k_g15p6 | max -66 | -95.1 | -91.78 | -90.97 | -97.74 | dB |
+| noise_g15p6 | max 10 | 8.171 | 7.893 | 9.073 | 9.509 | uVrms |
+| noise_stretch | max 6 (stretch) | 8.171 | 7.893 | 9.073 | 9.509 | uVrms |
+| gain_g0 | min -0.3 max 0.3 | -0.003383 | -0.001528 | -0.001836 | -0.007856 | dB |
+| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB |
+| gain_g6 | min 5.7206 max 6.3206 | 6.024 | 6.026 | 6.025 | 6.018 | dB |
+| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.59 | 15.59 | 15.58 | dB |
+| hp_g0 | min 20 max 80 | 40.28 | 36.01 | 31.13 | 46.92 | Hz |
+| hp_g3p5 | min 20 max 80 | 40.21 | 35.76 | 31.05 | 46.75 | Hz |
+| hp_g6 | min 20 max 80 | 39.94 | 35.35 | 30.81 | 46.5 | Hz |
+| hp_g15p6 | min 20 max 80 | 39.07 | 33.77 | 29.87 | 45.67 | Hz |
+| hp_g0_mismatch | min 20 max 80 | 37.27 to 43.29 |  |  |  | Hz |
+| hp_g3p5_mismatch | min 20 max 80 | 38.74 to 43.22 |  |  |  | Hz |
+| hp_g6_mismatch | min 20 max 80 | 37.98 to 42.68 |  |  |  | Hz |
+| hp_g15p6_mismatch | min 20 max 80 | 36.27 to 42.53 |  |  |  | Hz |
+| bw_g15p6 | min 200000 | 447.5 | 433.8 | 346.3 | 455.1 | kHz |
+| power | max 200 | 88.1 |  |  |  | uW |
+| thd100_baseline | printed (stretch) | -21.05 |  |  |  | dB |
+| function_typ | max 0.5 | 0.02779 |  |  |  | dB |
+| function | max 0.5 | 0.02779 | 0.03115 | 0.02629 | 0.01647 | dB |
+| output_cm | min 0.4 max 0.5 | 0.439 | 0.4172 | 0.4171 | 0.4826 | V |
+| stability_diff | max 10 | 0.5921 | 0.5162 | 0.423 | 0.7112 | % |
+| stability_cm | max 10 | 0.09114 to 0.2716 | 0.009622 to 0.2655 | 0.5178 to 0.7018 | 0.1524 to 0.2735 | % |
+| startup | max 0.1 | 0.01303 | 0.000101 | 9.002e-05 | 0.02326 | s |
+| prtrack_loop | max 10 | 2.912 | 2.308 | 2.747 | 5.988 | % |
+| prtrack_saturation | min 4 | 7.508 to 7.833 | 4.375 to 6.32 | 4.986 to 6.582 | 4.86 to 4.924 | UT |
+| ota_gain | min 64 | 68.55 | 69.18 | 66.19 | 66.75 | dB |
+| booster_pm | min 45 | 55.56 | 55.7 | 56.86 | 56.32 | deg |
+| output_cm_rest | min 0.4 max 0.5 | 0.4367 to 0.4409 |  |  |  | V |
+
+The corners, from `signoff/corners.toml`:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| typ | tt | 1.2 | 27 | typ | typ |
+| slow_cold | ss | 1.14 | 0 | wcs | wcs |
+| slow_hot | ss | 1.14 | 70 | wcs | wcs |
+| fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
 Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with every other part not built yet: the layouts and their extraction, the model, two planted faults and the datasheet. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 57 dB at 100 Hz.

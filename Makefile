@@ -2,7 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/preamp.toml
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
-.PHONY: all setup typ test check clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := ota pr_baseline
+
+.PHONY: all setup layout typ test check clean
 
 all: typ
 
@@ -15,14 +18,21 @@ build/.setup: requirements.txt
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@mkdir -p build && touch $@
 
+# The kit's PCells write modules into TMPDIR, so each script gets a folder of its own.
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/layout/tmp-$*
+	cd layout && TMPDIR=../build/layout/tmp-$* $(PYTHON_EXE) $*.py ../$@
+
 # Typical corner, every bench of the specification, mismatch samples left out
-typ: setup
+typ: setup layout
 	signoff sim $(CONFIG) $(SPEC_BENCHES) --corner typ --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending

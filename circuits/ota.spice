@@ -54,17 +54,4 @@ xmbln bdn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1  ; area for flicker
 xmbmn boostn bdn vss vss sg13_lv_nmos w=8u l=8u ng=1
 xccn vdd boostn vdd vdd sg13_lv_pmos w=4u l=3u  ; gate capacitor, lowers the booster crossing for phase margin
 
-* WIRE LOADS
-xcwop outp vss cparasitic c=20f
-xcwon outn vss cparasitic c=20f
-xcwfp foldp vss cparasitic c=10f
-xcwfn foldn vss cparasitic c=10f
-xcwsp srcp vss cparasitic c=5f
-xcwsn srcn vss cparasitic c=5f
-xcwgp boostp vss cparasitic c=5f
-xcwgn boostn vss cparasitic c=5f
-xcwt tail vss cparasitic c=10f
-xcwdp dpp vss cparasitic c=5f
-xcwdn dpn vss cparasitic c=5f
-
 .ends ota

@@ -5,7 +5,7 @@ SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power functi
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := ota pr_baseline
 
-.PHONY: all setup layout typ test check clean
+.PHONY: all setup layout pictures typ test check clean
 
 all: typ
 
@@ -24,6 +24,9 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout/tmp-$*
 	cd layout && TMPDIR=../build/layout/tmp-$* $(PYTHON_EXE) $*.py ../$@
+
+pictures: layout
+	$(PYTHON_EXE) doc/layout_pictures.py $(LAYOUTS)
 
 # Typical corner, every bench of the specification, mismatch samples left out
 typ: setup layout

@@ -5,7 +5,7 @@ SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power functi
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := ota pr_baseline
 
-.PHONY: all setup layout pictures typ test check clean
+.PHONY: all setup layout extracted pictures typ test check clean
 
 all: typ
 
@@ -25,17 +25,24 @@ build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout/tmp-$*
 	cd layout && TMPDIR=../build/layout/tmp-$* $(PYTHON_EXE) $*.py ../$@
 
+# Parallel fingers are joined after extraction, so each drawn device is one instance again.
+extracted: $(LAYOUTS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds circuits/%.spice layout/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
+
 pictures: layout
 	$(PYTHON_EXE) doc/layout_pictures.py $(LAYOUTS)
 
 # Typical corner, every bench of the specification, mismatch samples left out
-typ: setup layout
+typ: setup extracted
 	signoff sim $(CONFIG) $(SPEC_BENCHES) --corner typ --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test extracted
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending

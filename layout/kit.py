@@ -7,7 +7,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 ACTIV, GATPOLY, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (8, 0), (10, 0), (30, 0)
-NWELL, METAL2_TEXT = (31, 0), (10, 25)
+NWELL, METAL2_TEXT, METAL5, TOPMETAL1 = (31, 0), (10, 25), (67, 0), (126, 0)
 WIRE = 0.3  # width of every drawn wire
 TRACK_PITCH = 1.2
 
@@ -58,9 +58,9 @@ class Cell:
             self.drops[(row, net)] = []
         return top_y - TRACK_PITCH * (len(nets) + 1)
 
-    def drop_metal1(self, row, net, x, y_from):
+    def drop_metal1(self, row, net, x, y_from, width=WIRE):
         y = self.tracks[(row, net)]
-        self.rect(METAL1, x - WIRE / 2, y, x + WIRE / 2, y_from)
+        self.rect(METAL1, x - width / 2, y, x + width / 2, y_from)
         self.via("Metal1", "Metal2", x, y)
         self.drops[(row, net)].append(x)
 
@@ -118,8 +118,13 @@ def mos(cell, kind, row, x, y, w, l, fingers, nets, gate):
     strips = [box for box in device.boxes(METAL1) if box.height() > 0.25]
     if len(strips) != fingers + 1:
         raise SystemExit(f"layout: {kind} w={w} ng={fingers} shows {len(strips)} strips")
-    for index, strip in enumerate(strips):
-        cell.drop_metal1(row, nets[index % len(nets)], strip.center().x, strip.bottom + 0.2)
+    # strips of short devices lie 0.63 um apart, so their drops are as narrow as the strips
+    if len(set(nets)) == 1:
+        cell.rect(METAL1, strips[0].left, strips[0].bottom - 0.6, strips[-1].right, strips[0].bottom + 0.2)
+        cell.drop_metal1(row, nets[0], strips[0].center().x, strips[0].bottom - 0.6)
+    else:
+        for index, strip in enumerate(strips):
+            cell.drop_metal1(row, nets[index % len(nets)], strip.center().x, strip.bottom + 0.2, strip.width())
 
     gates = device.boxes(GATPOLY)
     left, right, top = gates[0].left, gates[-1].right, gates[0].top
@@ -136,3 +141,15 @@ def tap(cell, kind, row, net, x, y):
     placed = cell.place(kind, {"w": "1u", "l": "1u"}, x, y)
     cell.drop_metal1(row, net, x + 0.5, y + 0.5)
     return placed
+
+
+def mim(cell, row, top_net, bottom_net, x, y, size):
+    """A cap_cmim whose top plate (TopMetal1) and bottom plate (Metal5) are brought out on tabs
+    below it and taken down on Metal3."""
+    cell.place("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
+    cell.rect(METAL5, x + 1, y - 4.2, x + 3, y)
+    cell.via("Metal3", "Metal5", x + 2, y - 3.5)
+    cell.drop_metal3(row, bottom_net, x + 2, y - 3.5)
+    cell.rect(TOPMETAL1, x + size - 4, y - 6.5, x + size - 1, y + 1)
+    cell.via("Metal3", "TopMetal1", x + size - 2.5, y - 5.5)
+    cell.drop_metal3(row, top_net, x + size - 2.5, y - 5.5)

@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/preamp.toml
-CONFIGS := signoff/preamp.toml signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
+CONFIGS = signoff/preamp.toml signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS := ota pr_baseline
+LAYOUTS := ota cmfb pr_baseline
 
 .PHONY: all setup layout extracted pictures typ test check clean
 

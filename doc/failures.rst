@@ -376,3 +376,30 @@ end of the ``stability`` record.
 ``ota_cm`` now prints overshoot and tail figures of several thousand percent. Its current step
 settles to 0.07 to 0.46 mV after 25 us instead of 4.5 to 7.3 mV, and the bench divides by
 that step.
+
+Layout rules on the first drawn blocks
+--------------------------------------
+
+- **Failed:** the first OTA layout had eight LU.a errors, the first CMFB layout had six off-grid
+  resistors, sixteen M1.b and eight V1.b errors (``signoff run`` of ``signoff/ota.toml`` and
+  ``signoff/cmfb.toml``, drc).
+- **Cause:** the top sources and the booster pairs lay more than 20 um from a well tie. The bent
+  degeneration resistors and the reference divider had stripe lengths off the 5 nm grid. The
+  0.25 um error pair puts its strips 0.63 um apart, where a 0.3 um drop beside a via pad leaves
+  0.13 um, and the dummies' strips, all on one net, put two via pads 0.63 um apart.
+- **Fix:** a well tie after every pair of top-source units and on both sides of each booster
+  pair, stripe lengths rounded to the grid (0.01 % of the resistance), drops as narrow as the
+  strips, and the dummies' strips joined on Metal1 and taken down once.
+
+Extracted device count
+----------------------
+
+- **Failed:** the OTA's extraction holds 301 MOS fingers against 34 schematic instances, and a
+  1 kHz THD run at typ took 4 min 37 s against 3 min 18 s on the schematic (``thd1k_g0``).
+- **Cause:** Magic writes every finger as a device, and the kit's model cannot take fewer, wider
+  fingers: above about 15 um a finger its current per micrometre falls (see the finger width
+  entry above).
+- **Fix:** ``layout/fingers.py`` joins the fingers of each drawn device again (same model, gate,
+  bulk, length and diffusion nets) into one instance with their count as ng and the summed width
+  and junction areas, and keeps every extracted capacitance. The sign-off simulates that netlist.
+  ``ota_gain`` reads 68.57 dB on it against 68.55 dB on the finger-by-finger extraction at typ.

@@ -41,6 +41,16 @@ Cu = 7.5 pF (cap_cmim), so Cin is 90 pF per side. OUTP - OUTN follows INP - INN 
 
 Without ITUNE the chains lose their bias and the summing nodes their DC path. A gain change under signal leaves a step at the output, because the summing node shares its charge with the group that joins or leaves. The step decays with the high-pass time constant (about 4 ms), so we allow 25 ms after a code change before measuring.
 
+## Layout
+
+The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). Devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The matching each block needs is drawn in its script:
+
+- OTA: the input pair in common-centroid ABBA order of two-finger units with a dummy at each end, in one well tied to the tail; the folding sinks and the top sources of the two sides interleaved unit by unit.
+- CMFB: the two sense legs and the reference replica leg in common-centroid order, the error pair in ABBA order with dummies, the diode loads interleaved.
+- Baseline: one two-finger PMOS a side whose shared middle diffusion is the pair's middle node.
+
+Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
+
 ## Results
 
 <!-- results: written by doc/results_table.py -->

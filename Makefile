@@ -3,7 +3,7 @@ CONFIG := signoff/preamp.toml
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS := ota pr_baseline
+LAYOUTS := ota pr_baseline prtrack
 
 .PHONY: all setup layout pictures typ test check clean
 

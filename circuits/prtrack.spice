@@ -18,11 +18,6 @@ xd z g y vss sg13_lv_nmos w=9.5u l=1u ng=1   ; narrower than an element to offse
 xc g y z vdd sg13_lv_pmos w=0.75u l=2u ng=1   ; small gate on y damps the replica loop, body on VDD halves the R drift
 xsz z vbp vdd vdd sg13_lv_pmos w=6u l=12u ng=1   ; 3 Iu/2 by length against xsx
 xsg g n vss vss sg13_lv_nmos w=0.9u l=300u ng=2   ; Iu/2 at twice the length of xnf, so xd carries Iu
-
-* WIRE AND WELL LOADS
-xwm m vss cparasitic c=5f   ; one source strip shared by the elements, and the xf gate
-xwg g vss cparasitic c=4f   ; both element gates
-xwx x vss cparasitic c=9f   ; well of xf and xf2
 .ends prpair
 
 .subckt prtrack outp outn sump sumn g0 g0b g1 g1b itune vdd vss
@@ -86,29 +81,6 @@ xp21 cp20 cp21 vbp vdd vss prpair
 xp22 cp21 cp22 vbp vdd vss prpair
 xp23 cp22 cp23 vbp vdd vss prpair
 xp24 cp23 sump vbp vdd vss prpair
-xwp1 cp1 vss cparasitic c=3f   ; joint between pairs
-xwp2 cp2 vss cparasitic c=3f
-xwp3 cp3 vss cparasitic c=3f
-xwp4 cp4 vss cparasitic c=3f
-xwp5 cp5 vss cparasitic c=3f
-xwp6 cp6 vss cparasitic c=3f
-xwp7 cp7 vss cparasitic c=3f
-xwp8 cp8 vss cparasitic c=3f
-xwp9 cp9 vss cparasitic c=3f
-xwp10 cp10 vss cparasitic c=3f
-xwp11 cp11 vss cparasitic c=3f
-xwp12 cp12 vss cparasitic c=3f
-xwp13 cp13 vss cparasitic c=3f
-xwp14 cp14 vss cparasitic c=3f
-xwp15 cp15 vss cparasitic c=3f
-xwp16 cp16 vss cparasitic c=3f
-xwp17 cp17 vss cparasitic c=3f
-xwp18 cp18 vss cparasitic c=3f
-xwp19 cp19 vss cparasitic c=3f
-xwp20 cp20 vss cparasitic c=3f
-xwp21 cp21 vss cparasitic c=3f
-xwp22 cp22 vss cparasitic c=3f
-xwp23 cp23 vss cparasitic c=3f
 
 * CHAIN OUTN
 xn1 outn cn1 vbp vdd vss prpair
@@ -135,28 +107,4 @@ xn21 cn20 cn21 vbp vdd vss prpair
 xn22 cn21 cn22 vbp vdd vss prpair
 xn23 cn22 cn23 vbp vdd vss prpair
 xn24 cn23 sumn vbp vdd vss prpair
-xwn1 cn1 vss cparasitic c=3f   ; joint between pairs
-xwn2 cn2 vss cparasitic c=3f
-xwn3 cn3 vss cparasitic c=3f
-xwn4 cn4 vss cparasitic c=3f
-xwn5 cn5 vss cparasitic c=3f
-xwn6 cn6 vss cparasitic c=3f
-xwn7 cn7 vss cparasitic c=3f
-xwn8 cn8 vss cparasitic c=3f
-xwn9 cn9 vss cparasitic c=3f
-xwn10 cn10 vss cparasitic c=3f
-xwn11 cn11 vss cparasitic c=3f
-xwn12 cn12 vss cparasitic c=3f
-xwn13 cn13 vss cparasitic c=3f
-xwn14 cn14 vss cparasitic c=3f
-xwn15 cn15 vss cparasitic c=3f
-xwn16 cn16 vss cparasitic c=3f
-xwn17 cn17 vss cparasitic c=3f
-xwn18 cn18 vss cparasitic c=3f
-xwn19 cn19 vss cparasitic c=3f
-xwn20 cn20 vss cparasitic c=3f
-xwn21 cn21 vss cparasitic c=3f
-xwn22 cn22 vss cparasitic c=3f
-xwn23 cn23 vss cparasitic c=3f
-
 .ends prtrack

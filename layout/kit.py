@@ -33,16 +33,22 @@ class Cell:
         self.top.shapes(self.layer(pair)).insert(
             pya.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
 
-    def place(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, x, y)))
-        return Placed(self, cell, pya.DVector(x, y))
+    def place(self, name, params, x, y, rotation=0):
+        return self.place_at(name, params, pya.DCplxTrans(1, rotation, False, x, y))
 
-    def via(self, bottom, top, x, y):
-        key = (bottom, top)
+    def place_at(self, name, params, trans):
+        """A PCell under any transformation in um, turned or mirrored."""
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return Placed(self, cell, trans)
+
+    def via(self, bottom, top, x, y, cuts=2):
+        """A via stack of cuts x cuts; a single cut leaves pads smaller than the area rules,
+        so it belongs on wires of both layers."""
+        key = (bottom, top, cuts)
         if key not in self.via_cells:
             self.via_cells[key] = self.layout.create_cell(
-                "via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top})
+                "via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top, "vn_columns": cuts, "vn_rows": cuts})
         self.top.insert(pya.DCellInstArray(
             self.via_cells[key].cell_index(), pya.DCplxTrans(1, 0, False, x, y)))
 
@@ -96,19 +102,19 @@ class Cell:
 
 
 class Placed:
-    def __init__(self, owner, cell, offset):
-        self.owner, self.cell, self.offset = owner, cell, offset
+    def __init__(self, owner, cell, trans):
+        self.owner, self.cell, self.trans = owner, cell, trans
 
     def boxes(self, pair):
         found = set()
         shapes = self.cell.begin_shapes_rec(self.owner.layer(pair))
         while not shapes.at_end():
-            found.add(shapes.shape().dbbox().transformed(shapes.dtrans()).moved(self.offset))
+            found.add(shapes.shape().dbbox().transformed(shapes.dtrans()).transformed(self.trans))
             shapes.next()
         return sorted(found, key=lambda box: (box.left, box.bottom))
 
     def bbox(self):
-        return self.cell.dbbox().moved(self.offset)
+        return self.cell.dbbox().transformed(self.trans)
 
 
 def mos(cell, kind, row, x, y, w, l, fingers, nets, gate):

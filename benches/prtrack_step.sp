@@ -35,16 +35,21 @@ foreach code 0 3
   end
   tran 5n $tstop 0 50n
 
+* GATES BY LITERAL NAME
+* The extracted netlist is flat, and sign-off renames a probe only where the deck spells it out.
+  let gate1 = v(xdut.xp1.g)
+  let gate12 = v(xdut.xp12.g)
+
 * OVERSHOOT AGAINST THE SETTLED VALUE
   foreach pair 1 12
     let gbase = -1
     let gend = -1
     let gpeak = -1
     let gtrough = -1
-    meas tran gbase find v(xdut.xp{$pair}.g) at=19u
-    meas tran gend avg v(xdut.xp{$pair}.g) from=$tfin to=$tstop
-    meas tran gpeak max v(xdut.xp{$pair}.g) from=20u to=$tstop
-    meas tran gtrough min v(xdut.xp{$pair}.g) from=20u to=$tstop
+    meas tran gbase find gate{$pair} at=19u
+    meas tran gend avg gate{$pair} from=$tfin to=$tstop
+    meas tran gpeak max gate{$pair} from=20u to=$tstop
+    meas tran gtrough min gate{$pair} from=20u to=$tstop
     if gbase = -1 | gend = -1 | gpeak = -1 | gtrough = -1
       set failed = 1
     else

@@ -21,6 +21,13 @@ def test_aliases_of_voltages_and_currents():
     assert record.signal("vdd#branch") is record.signal("i(vdd)")
 
 
+def test_nodes_of_an_extracted_cell(record):
+    path = record("v-sweep", [0.0, 0.1], **{"xdut.xp1_g": [0.5, 0.6], "v(xdut.xa.xp2_n)": [0.2, 0.3]})
+    flat = read_record(path)
+    assert flat.signal("v(xdut.xp1.g)") is flat.signal("xdut.xp1_g")
+    assert flat.signal("xdut.xa.xp2.n") is flat.signal("v(xdut.xa.xp2_n)")
+
+
 def test_difference():
     record = read_record(CASES / "rc_tran.dat")
     difference = record.difference("outp", "outn")

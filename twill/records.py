@@ -49,13 +49,26 @@ def aliases(name):
     current = re.fullmatch(r"i\(([^(),]+)\)", key)
     if voltage:
         found.append(voltage.group(1))
+        found += flattened(voltage.group(1))
     elif current:
         found.append(current.group(1) + "#branch")
     elif key.endswith("#branch"):
         found.append(f"i({key[:-len('#branch')]})")
     elif re.fullmatch(r"[^()\s,]+", key):
         found.append(f"v({key})")
+        found += flattened(key)
     return found
+
+
+def flattened(node):
+    """Names of a node inside an extracted cell, which is flat: xdut.xp1.g is written
+    xdut.xp1_g there, and deeper cells join more levels."""
+    levels = node.split(".")
+    names = []
+    for kept in range(len(levels) - 2, 0, -1):
+        flat = ".".join(levels[:kept]) + "." + "_".join(levels[kept:])
+        names += [flat, f"v({flat})"]
+    return names
 
 
 def split_names(header):

@@ -334,3 +334,18 @@ Replica loop with one-finger pairs
 - **Fix:** Mc at 0.75u/2u, the same W/L with a quarter of the gate. ``prtrack_step`` gives 2.3
   to 6.0 % over the four corners. The damping still depends on the middle-node estimate, so the
   row must be rerun on the extracted layout.
+
+Replica loop on the drawn layout
+--------------------------------
+
+- **Failed:** on the first extracted ``prtrack`` layout, row prtrack_loop read 17.5 % at
+  fast_hot (``prtrack_step``, code 0, pair 12), against at most 10 %. The schematic without its
+  wire loads gave 15.7 %.
+- **Cause:** too little capacitance on the middle node m. That layout drew xe1 and xe2 as one
+  two-finger NMOS, so their sources shared one 0.38 um strip: 4.6 um2 of junction where the
+  schematic counts 8.2 um2 for two separate devices, and 3.4 fF of wiring where it had estimated
+  5 fF. With the extracted wiring capacitance taken off one net at a time, the figure moved by at
+  most 2.3 points for g, x, y and z, while 5 fF more on m brought it to 8.1 %.
+- **Fix:** xe1 and xe2 are single-finger devices that face each other across one source
+  diffusion 1.18 um wide, 14.2 um2 in all. ``prtrack_step`` on the extracted layout now gives
+  5.0 % at fast_hot and 2.4 % at typ.

@@ -2,7 +2,7 @@ import sys
 
 import pya
 
-from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, Cell
+from kit import ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, Cell
 
 cell = Cell("prtrack")
 
@@ -23,6 +23,8 @@ Y_T = Y_Z + 13.03  # well tie row
 Y_X = Y_T + 1.35  # xsx row
 Y_S = Y_X + 9.68  # top of the pair columns
 CHAIN = {False: Y_N + 3.5, True: Y_N + 6.5}  # joints of the OUTP and OUTN chains
+BRIDGE = 0.5  # diffusion added between the sources of xe1 and xe2
+XD = 3.86 + BRIDGE  # replica xd
 
 
 def um(value):
@@ -80,20 +82,25 @@ def pair(column):
     column.via("Metal1", "Metal3", 3.4, Y_W + 0.15)
 
     # ELEMENTS AND REPLICA
-    column.place("nmos", {"w": "24u", "l": "1u", "ng": "2"}, 0.90, Y_N)
-    column.place("nmos", {"w": "9.5u", "l": "1u", "ng": "1"}, 4.20, Y_N)
-    column.rect(GATPOLY, 1.24, TOP + 0.44, 5.54, Y_N - 0.13)
+    # xe1 and xe2 face each other across one wide source diffusion, node m. Its junction damps
+    # the replica loop, which a shared 0.38 um strip left underdamped.
+    column.place("nmos", {"w": "12u", "l": "1u", "ng": "1"}, 0.25, Y_N)
+    column.rect(ACTIV, 1.93, Y_N, 1.93 + BRIDGE, Y_N + 12)
+    column.place("nmos", {"w": "12u", "l": "1u", "ng": "1"}, 1.93 + BRIDGE, Y_N)
+    column.rect(METAL1, 1.70, Y_N, 2.16 + BRIDGE, Y_N + 12)
+    column.place("nmos", {"w": "9.5u", "l": "1u", "ng": "1"}, XD, Y_N)
+    column.rect(GATPOLY, 0.59, TOP + 0.44, XD + 1.34, Y_N - 0.13)
     column.via("GatPoly", "Metal1", 1.5, TOP + 0.89)
     column.rect(METAL1, 1.35, TOP - 0.23, 1.65, TOP + 0.89)
     column.via("Metal1", "Metal3", 1.5, TOP + 0.89)
     column.rect(METAL3, 1.35, TOP + 0.89, 1.65, Y_C + 0.375)
-    column.rect(METAL1, 4.20, TOP - 0.23, 4.50, Y_N + 0.3)
-    column.rect(METAL1, 4.27, Y_N + 9.4, 4.9, Y_N + 10.16)
+    column.rect(METAL1, XD, TOP - 0.23, XD + 0.3, Y_N + 0.3)
+    column.rect(METAL1, XD + 0.07, Y_N + 9.4, 4.9, Y_N + 10.16)
     column.via("Metal1", "Metal3", 4.9, Y_N + 9.85)
     column.rect(METAL3, 4.75, Y_N + 9.85, 5.05, Y_C - 0.56)
-    column.via("Metal1", "Metal3", 5.73, Y_N + 4.75)
-    column.rect(METAL3, 5.58, Y_N + 4.75, 5.88, Y_C + 0.375)
-    for x in (1.05, 3.81):
+    column.via("Metal1", "Metal3", XD + 1.53, Y_N + 4.75)
+    column.rect(METAL3, XD + 1.38, Y_N + 4.75, XD + 1.68, Y_C + 0.375)
+    for x in (0.40, 3.46 + BRIDGE):
         column.via("Metal1", "Metal2", x, CHAIN[column.mirrored], cuts=1)
 
     # FOLLOWERS
@@ -105,8 +112,8 @@ def pair(column):
     for y in (Y_W + 2.34, Y_W + 6.72):
         column.rect(GATPOLY, 1.18, y - 0.32, 1.9, y + 0.32)
         column.via("GatPoly", "Metal1", 1.5, y)
-    column.rect(METAL1, 2.35, Y_N + 11.8, 2.51, Y_N + 12.55)  # m
-    column.rect(METAL1, 1.35, Y_N + 12.25, 2.51, Y_N + 12.55)
+    column.rect(METAL1, 1.70, Y_N + 11.8, 2.16, Y_N + 12.55)  # m
+    column.rect(METAL1, 1.35, Y_N + 12.25, 2.16, Y_N + 12.55)
     column.rect(METAL1, 1.35, Y_N + 12.25, 1.65, Y_W + 2.34)
     column.rect(METAL1, 1.35, Y_W + 6.72, 1.65, Y_W + 9.06)  # y
     column.rect(METAL1, 1.35, Y_W + 8.76, 4.9, Y_W + 9.06)
@@ -124,9 +131,9 @@ def pair(column):
     column.rect(METAL1, 2.54, Y_C - 0.71, 4.9, Y_C - 0.41)
     column.via("Metal1", "Metal3", 4.9, Y_C - 0.56)
     column.via("Metal1", "Metal3", 1.5, Y_C + 0.375)
-    column.rect(METAL1, 3.65, Y_C + 0.22, 5.73, Y_C + 0.52)
-    column.via("Metal1", "Metal3", 5.73, Y_C + 0.375)
-    column.rect(METAL1, 5.58, Y_C + 0.375, 5.88, Y_Z + 0.23)
+    column.rect(METAL1, 3.65, Y_C + 0.22, XD + 1.53, Y_C + 0.52)
+    column.via("Metal1", "Metal3", XD + 1.53, Y_C + 0.375)
+    column.rect(METAL1, XD + 1.38, Y_C + 0.375, XD + 1.68, Y_Z + 0.23)
     column.place("pmos", {"w": "6u", "l": "12u", "ng": "1"}, 6.18, Y_Z, 90)
     column.place("pmos", {"w": "6u", "l": "9u", "ng": "1"}, 6.18, Y_X, 90)
     column.via("Metal1", "Metal3", 4.1, Y_X + 0.15)
@@ -140,7 +147,7 @@ for group in range(GROUPS):
 # SUBSTRATE TIES
 # A tap column at every group edge, so each long lane has a tie within 6 um along its length.
 for edge in range(GROUPS + 1):
-    cell.place("ptap1", {"w": "1u", "l": um(Y_N + 13.2)}, edge * GROUP - 0.5, -1.2)
+    cell.place("ptap1", {"w": "1u", "l": um(TOP + 1.2)}, edge * GROUP - 0.5, -1.2)
 cell.rect(METAL1, -0.5, -1.2, WIDTH + 0.5, -0.7)
 
 # SUPPLY WELL
@@ -165,7 +172,7 @@ cell.rect(METAL3, -0.75, Y_Z + 1.34, -0.45, Y_X + 8.34)
 # CHAIN JOINTS AND ENDS
 for mirrored in (False, True):
     y = CHAIN[mirrored]
-    a, b = (GROUP - 3.81, GROUP - 1.05) if mirrored else (1.05, 3.81)
+    a, b = (GROUP - 3.46 - BRIDGE, GROUP - 0.40) if mirrored else (0.40, 3.46 + BRIDGE)
     for group in range(GROUPS - 1):
         cell.rect(METAL2, group * GROUP + b, y - 0.15, (group + 1) * GROUP + a, y + 0.15)
     cell.rect(METAL2, -2, y - 0.15, a, y + 0.15)

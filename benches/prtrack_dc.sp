@@ -17,8 +17,8 @@ xdut outp vcm vcm vcm g0 g0b g1 g1b itune vddp 0 prtrack
 
 .control
 * NODES OF EVERY PAIR
-* Written out in full: sign-off renames a probe for the flat extracted netlist only where
-* the deck spells it out.
+* Written out in full, because sign-off renames a probe for the flat extracted netlist only
+* where the deck spells it out.
 save v(xdut.xp1.x) v(xdut.xp1.y) v(xdut.xp1.g) v(xdut.xp1.z) v(xdut.xp1.n)
 save v(xdut.xp2.x) v(xdut.xp2.y) v(xdut.xp2.g) v(xdut.xp2.z) v(xdut.xp2.n)
 save v(xdut.xp3.x) v(xdut.xp3.y) v(xdut.xp3.g) v(xdut.xp3.z) v(xdut.xp3.n)

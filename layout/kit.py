@@ -43,8 +43,8 @@ class Cell:
         return Placed(self, cell, trans)
 
     def via(self, bottom, top, x, y, cuts=2):
-        """A via stack of cuts x cuts; a single cut leaves pads smaller than the area rules,
-        so it belongs on wires of both layers."""
+        """A via stack of cuts by cuts. A single cut has pads below the minimum areas, so it
+        belongs on wires of both layers."""
         key = (bottom, top, cuts)
         if key not in self.via_cells:
             self.via_cells[key] = self.layout.create_cell(

@@ -32,8 +32,8 @@ def um(value):
 
 
 class Column:
-    """One pair's column in its own x, which runs from the tap column at the group's edge
-    towards the group's middle; the OUTN pair of a group is the mirror image."""
+    """One pair's column, in an x that runs from the tap column at the group's edge towards
+    the group's middle. The OUTN pair of a group is the mirror image."""
 
     def __init__(self, x0, mirrored):
         self.x0, self.mirrored = x0, mirrored
@@ -104,8 +104,8 @@ def pair(column):
         column.via("Metal1", "Metal2", x, CHAIN[column.mirrored], cuts=1)
 
     # FOLLOWERS
-    # xf and xf2 as one upright two-finger PMOS: drains n and y at the ends, x in the middle,
-    # each gate taken out to the left.
+    # xf and xf2 are one upright two-finger PMOS with x in the middle and the drains n and y
+    # at the ends. Each gate is taken out to the left.
     column.place("pmos", {"w": "3.2u", "l": "4u", "ng": "2"}, 3.6, Y_W, 90)
     column.rect(NWELL, 1.0, Y_W - 0.4, 4.0, Y_W + 10.75)
     column.place("ntap1", {"w": "1u", "l": "1u"}, 2.3, Y_W + 9.45)
@@ -181,8 +181,8 @@ for mirrored in (False, True):
     cell.label("sumn" if mirrored else "sump", WIDTH + 1.8, y)
 
 # TUNING MIRROR
-# A strip on top: the distribution diode and the leg switches in the supply well, the cascodes
-# and the mirror units above it.
+# A strip on top holds the distribution diode and the leg switches in the supply well, and the
+# cascodes and the mirror units above it.
 Y_P = Y_S + 0.8  # PMOS row, its implant clear of the xsx row's
 Y_K = Y_P + 2.6  # cascodes
 Y_H = Y_K + 4.6  # mirror units
@@ -190,22 +190,22 @@ Y_I = Y_P + 2.3  # inverter NMOS
 UNITS = {"nd": Y_K + 2.3, "ka": Y_K + 2.9, "kb": Y_K + 3.5, "kc": Y_K + 4.1}  # tracks under the units
 
 # DISTRIBUTION DIODE
-# Sources on the even strips drop to the top supply bar; drains and gates meet on a bar above.
-X_P = 1.0
-cell.place("pmos", {"w": "48u", "l": "9.5u", "ng": "8"}, X_P, Y_P)
+# Sources on the even strips drop to the top supply bar. Drains and gates meet on a bar above.
+X_DIODE = 1.0
+cell.place("pmos", {"w": "48u", "l": "9.5u", "ng": "8"}, X_DIODE, Y_P)
 for k in range(9):
-    strip = X_P + 0.07 + 9.88 * k
+    strip = X_DIODE + 0.07 + 9.88 * k
     if k % 2:
         cell.rect(METAL1, strip, Y_P + 5.9, strip + 0.16, Y_P + 6.65)
     else:
         cell.rect(METAL1, strip, Y_S - 0.23, strip + 0.16, Y_P + 0.1)
-cell.rect(GATPOLY, X_P + 0.34, Y_P + 6.1, X_P + 79.0, Y_P + 6.9)
+cell.rect(GATPOLY, X_DIODE + 0.34, Y_P + 6.1, X_DIODE + 79.0, Y_P + 6.9)
 for k in range(8):
-    cell.via("GatPoly", "Metal1", X_P + 5.09 + 9.88 * k, Y_P + 6.5, cuts=1)
-cell.rect(METAL1, -0.95, Y_P + 6.35, X_P + 79.34, Y_P + 6.65)
+    cell.via("GatPoly", "Metal1", X_DIODE + 5.09 + 9.88 * k, Y_P + 6.5, cuts=1)
+cell.rect(METAL1, -0.95, Y_P + 6.35, X_DIODE + 79.34, Y_P + 6.65)
 cell.rect(METAL3, -0.75, Y_X + 8.34, -0.45, Y_P + 6.5)
 cell.via("Metal1", "Metal3", -0.6, Y_P + 6.5)
-cell.via("Metal1", "Metal2", X_P + 69.31, Y_P + 0.5, cuts=1)
+cell.via("Metal1", "Metal2", X_DIODE + 69.31, Y_P + 0.5, cuts=1)
 cell.rect(NWELL, -1.5, Y_S, 81.0, Y_P + 6.5)
 
 # CASCODES AND LEG SWITCHES
@@ -234,7 +234,7 @@ for x in switches.values():
     cell.via("Metal1", "Metal2", x + 0.15, Y_P + 0.5, cuts=1)
     cell.rect(GATPOLY, x + 0.34, Y_P + 1.1, x + 0.84, Y_P + 1.7)
     cell.via("GatPoly", "Metal1", x + 0.59, Y_P + 1.5, cuts=1)
-cell.rect(METAL2, X_P + 69.16, Y_P + 0.35, switches["xtc"] + 0.3, Y_P + 0.65)  # vbp
+cell.rect(METAL2, X_DIODE + 69.16, Y_P + 0.35, switches["xtc"] + 0.3, Y_P + 0.65)  # vbp
 cell.rect(METAL1, 94.9, Y_P + 1.4, switches["xta"] + 0.7, Y_P + 1.6)  # xta held on
 cell.via("Metal1", "Metal3", 94.9, Y_P + 1.5)
 cell.rect(METAL1, switches["xtb"] + 0.43, Y_P + 1.34, switches["xtb"] + 0.75, Y_P + 1.66)
@@ -264,21 +264,21 @@ for x, net, y in ((108.5, "g1", Y_P + 2.1), (110.5, "g0", Y_P + 1.5)):
 # MIRROR UNITS
 # The diode and leg units as 24 upright halves of 0.5 um, in mirror order about the middle,
 # with a dummy at each end. Their gate poly is one sheet on nd.
-HALF = ["nd", "kc", "nd", "kb", "kc", "nd", "ka", "nd", "kc", "kb", "nd", "nd"]
-H_1 = 84.0
-order = HALF + HALF[::-1]
+UNIT_ORDER = ["nd", "kc", "nd", "kb", "kc", "nd", "ka", "nd", "kc", "kb", "nd", "nd"]
+FIRST_UNIT = 84.0
+order = UNIT_ORDER + UNIT_ORDER[::-1]
 for index, net in enumerate(order):
-    x = H_1 + 0.86 * index
+    x = FIRST_UNIT + 0.86 * index
     cell.place("nmos", {"w": "0.5u", "l": "4u", "ng": "1"}, x + 0.5, Y_H, 90)
     cell.rect(METAL1, x + 0.15, UNITS[net] - 0.15, x + 0.35, Y_H + 0.23)
     cell.via("Metal1", "Metal2", x + 0.25, UNITS[net], cuts=1)
-last = H_1 + 0.86 * (len(order) - 1)
-for side, tab in ((-1, H_1 - 0.5), (1, last + 1.0)):
+last_unit = FIRST_UNIT + 0.86 * (len(order) - 1)
+for side, tab in ((-1, FIRST_UNIT - 0.5), (1, last_unit + 1.0)):
     cell.rect(GATPOLY, tab - 0.4, Y_H + 0.34, tab + 0.4, Y_H + 1.3)
     cell.via("GatPoly", "Metal1", tab, Y_H + 0.8, cuts=1)
     cell.rect(METAL1, tab - 0.1, UNITS["nd"] - 0.15, tab + 0.1, Y_H + 0.8)
     cell.via("Metal1", "Metal2", tab, UNITS["nd"], cuts=1)
-    dummy = H_1 - 1.76 if side < 0 else last + 1.76
+    dummy = FIRST_UNIT - 1.76 if side < 0 else last_unit + 1.76
     outer = dummy - 0.76 if side < 0 else dummy + 1.26  # gate contact of the dummy
     cell.place("nmos", {"w": "0.5u", "l": "4u", "ng": "1"}, dummy + 0.5, Y_H, 90)
     cell.rect(GATPOLY, min(outer, dummy + 0.25), Y_H + 0.34, max(outer, dummy + 0.25), Y_H + 1.3)
@@ -286,10 +286,10 @@ for side, tab in ((-1, H_1 - 0.5), (1, last + 1.0)):
     cell.rect(METAL1, outer - 0.1, Y_H + 0.07, outer + 0.1, Y_H + 4.61)
     cell.rect(METAL1, min(outer - 0.1, dummy), Y_H + 0.07, max(outer + 0.1, dummy + 0.5), Y_H + 0.23)
 for net, y in UNITS.items():
-    xs = [H_1 + 0.86 * index + 0.25 for index, name in enumerate(order) if name == net]
+    xs = [FIRST_UNIT + 0.86 * index + 0.25 for index, name in enumerate(order) if name == net]
     xs.append(cascodes["xk" + net[1]][0] + cascodes["xk" + net[1]][1] / 2)
     if net == "nd":
-        xs += [H_1 - 0.5, last + 1.0]
+        xs += [FIRST_UNIT - 0.5, last_unit + 1.0]
     cell.rect(METAL2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 cell.place("ptap1", {"w": "31.9u", "l": "1u"}, 81.4, Y_H + 4.9)
 cell.rect(METAL1, 81.4, Y_H + 4.45, 113.3, Y_H + 5.4)

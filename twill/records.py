@@ -61,8 +61,8 @@ def aliases(name):
 
 
 def flattened(node):
-    """Names of a node inside an extracted cell, which is flat: xdut.xp1.g is written
-    xdut.xp1_g there, and deeper cells join more levels."""
+    """Names of a node inside an extracted cell. The cell is flat, so xdut.xp1.g is written
+    xdut.xp1_g, and a deeper cell joins more levels."""
     levels = node.split(".")
     names = []
     for kept in range(len(levels) - 2, 0, -1):

@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/preamp.toml
-CONFIGS := signoff/preamp.toml signoff/crossed.toml
+CONFIGS = signoff/preamp.toml signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
-.PHONY: all setup typ test check clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := ota cmfb prtrack pr_baseline
+
+.PHONY: all setup layout extracted pictures typ test check clean
 
 all: typ
 
@@ -16,15 +19,32 @@ build/.setup: requirements.txt
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@mkdir -p build && touch $@
 
+# The kit's PCells write modules into TMPDIR, so each script gets a folder of its own.
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/layout/tmp-$*
+	cd layout && TMPDIR=../build/layout/tmp-$* $(PYTHON_EXE) $*.py ../$@
+
+# Parallel fingers are joined after extraction, so each drawn device is one instance again.
+extracted: $(LAYOUTS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds circuits/%.spice layout/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
+
+pictures: layout
+	$(PYTHON_EXE) doc/layout_pictures.py $(LAYOUTS)
+
 # Typical corner, every bench of the specification, mismatch samples left out
-typ: setup
+typ: setup extracted
 	signoff sim $(CONFIG) $(SPEC_BENCHES) --corner typ --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and any that fails fails the target.
-check: test
+check: test extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

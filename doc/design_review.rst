@@ -159,6 +159,8 @@ judged by ``signoff run`` at every corner unless the row names fewer.
        iterations.
      - CI time
      - ``noopiter``, so gmin stepping starts at once. An instance now needs about 430 iterations
-       in place of 1,431.
+       in place of 1,431. The extracted blocks are simulated with the parallel fingers of each
+       device joined again (``layout/fingers.py``), so the drawn core costs about what the
+       schematic did.
      - The user time of ``.ci/run``.
 

@@ -17,8 +17,7 @@ def read_values(path):
             if set(record) != {"row", "where", "value", "unit", "netlist"}:
                 raise SystemExit(f"results_table: error: {path} has columns {sorted(record)}")
             corner = record["where"].split()[0]
-            entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlists": set(), "values": {}})
-            entry["netlists"].add(record["netlist"])
+            entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}})
             entry["values"].setdefault(corner, []).append(float(record["value"]))
     if not rows:
         raise SystemExit(f"results_table: error: {path} holds no figures")
@@ -55,27 +54,20 @@ def cell(values, scale):
     return low if low == high else f"{low} to {high}"
 
 
-def results(rows, bounds, corners, run):
+def results(rows, bounds, corners, run, netlists):
     names = [corner["name"] for corner in corners]
-    sources = set().union(*(entry["netlists"] for entry in rows.values()))
-    one_source = len(sources) == 1
-    intro = f"Figures from `{run}`"
-    intro += f", all simulated on the {sources.pop()} netlists." if one_source else "."
-    lines = [intro + " A range gives the least and greatest of several values (mismatch samples, codes "
-             "or instances).", "",
-             "| Row | Limit | " + " | ".join(names) + " | Unit |" + ("" if one_source else " From |"),
-             "|---" * (len(names) + 3 + (not one_source)) + "|"]
+    lines = [f"Figures from `{run}`, simulated on {netlists}. A range gives the least and greatest of "
+             "several values (mismatch samples, codes or instances).", "",
+             "| Row | Limit | " + " | ".join(names) + " | Unit |",
+             "|---" * (len(names) + 3) + "|"]
     for name, entry in rows.items():
         values = entry["values"]
         unknown = [corner for corner in values if corner not in names]
         if unknown:
             raise SystemExit(f"results_table: error: row {name} has an unknown corner {unknown[0]}")
         unit, scale = display_unit(entry)
-        line = f"| {name} | {bounds.get(name, '')} | " + " | ".join(
-            cell(values.get(corner, []), scale) for corner in names) + f" | {unit} |"
-        if not one_source:
-            line += " " + ", ".join(sorted(entry["netlists"])) + " |"
-        lines.append(line)
+        lines.append(f"| {name} | {bounds.get(name, '')} | " + " | ".join(
+            cell(values.get(corner, []), scale) for corner in names) + f" | {unit} |")
     return lines
 
 
@@ -90,9 +82,9 @@ def corner_table(corners):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        raise SystemExit("usage: results_table.py VALUES_CSV LIMITS_TOML README RUN_LABEL")
-    values, limits_path, readme, run = arguments
+    if len(arguments) != 5:
+        raise SystemExit("usage: results_table.py VALUES_CSV LIMITS_TOML README RUN_LABEL NETLISTS")
+    values, limits_path, readme, run, netlists = arguments
     text = Path(readme).read_text()
     if text.count(START) != 1 or text.count(END) != 1:
         raise SystemExit(f"results_table: error: {readme} needs one pair of result markers")
@@ -100,7 +92,7 @@ def main(arguments):
     _, tail = rest.split(END)
     corners = read_corners(CORNERS_FILE)
     bounds = limits(limits_path) | limits("signoff/preamp.toml")
-    body = "\n".join(results(read_values(values), bounds, corners, run) + corner_table(corners))
+    body = "\n".join(results(read_values(values), bounds, corners, run, netlists) + corner_table(corners))
     Path(readme).write_text(f"{head}{START}\n{body}\n{END}{tail}")
 
 

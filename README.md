@@ -43,10 +43,11 @@ Without ITUNE the chains lose their bias and the summing nodes their DC path. A 
 
 ## Layout
 
-The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). Devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The matching each block needs is drawn in its script:
+The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). In the OTA, the CMFB and the baseline the devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The tracking pseudo-resistor is a row of pair columns under its tuning mirror. The matching each block needs is drawn in its script:
 
 - OTA: the input pair in common-centroid ABBA order of two-finger units with a dummy at each end, in one well tied to the tail; the folding sinks and the top sources of the two sides interleaved unit by unit.
 - CMFB: the two sense legs and the reference replica leg in common-centroid order, the error pair in ABBA order with dummies, the diode loads interleaved.
+- Tracking pseudo-resistor: the pairs of the two sides interleaved (P1 N1 P2 N2 and so on) as upright columns, each with its elements, replica and follower side by side and its long devices as 0.45 um lanes turned on end; the tuning mirror's 24 half units in mirror order about the middle with a dummy at each end.
 - Baseline: one two-finger PMOS a side whose shared middle diffusion is the pair's middle node.
 
 Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
@@ -54,42 +55,42 @@ Each drawn block has a configuration of kind analog of its own (`signoff/ota.tom
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-Figures from `signoff run signoff/preamp.toml at commit c9b7432, 2026-12-20`, all simulated on the schematic netlists. A range gives the least and greatest of several values (mismatch samples, codes or instances).
+Figures from `signoff run signoff/preamp.toml at commit b5f7521, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads. A range gives the least and greatest of several values (mismatch samples, codes or instances).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| thd100_g0 | max -60 | -79.8 | -76.8 | -90.41 | -83.68 | dB |
-| thd100_stretch | max -70 (stretch) | -79.8 | -76.8 | -90.41 | -83.68 | dB |
-| thd1k_g0 | max -66 | -95.82 | -92.73 | -92.89 | -100.4 | dB |
-| thd1k_g15p6 | max -66 | -95.1 | -91.78 | -90.97 | -97.74 | dB |
-| noise_g15p6 | max 10 | 8.171 | 7.893 | 9.073 | 9.509 | uVrms |
-| noise_stretch | max 6 (stretch) | 8.171 | 7.893 | 9.073 | 9.509 | uVrms |
-| gain_g0 | min -0.3 max 0.3 | -0.003383 | -0.001528 | -0.001836 | -0.007856 | dB |
-| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB |
-| gain_g6 | min 5.7206 max 6.3206 | 6.024 | 6.026 | 6.025 | 6.018 | dB |
-| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.59 | 15.59 | 15.58 | dB |
-| hp_g0 | min 20 max 80 | 40.28 | 36.01 | 31.13 | 46.92 | Hz |
-| hp_g3p5 | min 20 max 80 | 40.21 | 35.76 | 31.05 | 46.75 | Hz |
-| hp_g6 | min 20 max 80 | 39.94 | 35.35 | 30.81 | 46.5 | Hz |
-| hp_g15p6 | min 20 max 80 | 39.07 | 33.77 | 29.87 | 45.67 | Hz |
-| hp_g0_mismatch | min 20 max 80 | 37.27 to 43.29 |  |  |  | Hz |
-| hp_g3p5_mismatch | min 20 max 80 | 38.74 to 43.22 |  |  |  | Hz |
-| hp_g6_mismatch | min 20 max 80 | 37.98 to 42.68 |  |  |  | Hz |
-| hp_g15p6_mismatch | min 20 max 80 | 36.27 to 42.53 |  |  |  | Hz |
-| bw_g15p6 | min 200000 | 447.5 | 433.8 | 346.3 | 455.1 | kHz |
+| thd100_g0 | max -60 | -79.82 | -76.79 | -90.42 | -83.7 | dB |
+| thd100_stretch | max -70 (stretch) | -79.82 | -76.79 | -90.42 | -83.7 | dB |
+| thd1k_g0 | max -66 | -95.8 | -92.73 | -92.76 | -100.4 | dB |
+| thd1k_g15p6 | max -66 | -94.88 | -91.67 | -90.84 | -98.36 | dB |
+| noise_g15p6 | max 10 | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
+| noise_stretch | max 6 (stretch) | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
+| gain_g0 | min -0.3 max 0.3 | -0.002917 | -0.001287 | -0.001528 | -0.007099 | dB |
+| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.518 | dB |
+| gain_g6 | min 5.7206 max 6.3206 | 6.025 | 6.026 | 6.025 | 6.02 | dB |
+| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.6 | 15.59 | 15.58 | dB |
+| hp_g0 | min 20 max 80 | 40.3 | 36.05 | 31.14 | 46.94 | Hz |
+| hp_g3p5 | min 20 max 80 | 40.23 | 35.8 | 31.07 | 46.78 | Hz |
+| hp_g6 | min 20 max 80 | 39.99 | 35.4 | 30.84 | 46.53 | Hz |
+| hp_g15p6 | min 20 max 80 | 39.14 | 33.84 | 29.92 | 45.74 | Hz |
+| hp_g0_mismatch | min 20 max 80 | 37.47 to 44.11 |  |  |  | Hz |
+| hp_g3p5_mismatch | min 20 max 80 | 37.72 to 42.43 |  |  |  | Hz |
+| hp_g6_mismatch | min 20 max 80 | 37.06 to 42.9 |  |  |  | Hz |
+| hp_g15p6_mismatch | min 20 max 80 | 34.6 to 45.04 |  |  |  | Hz |
+| bw_g15p6 | min 200000 | 446.8 | 434.7 | 343.2 | 453.6 | kHz |
 | power | max 200 | 88.1 |  |  |  | uW |
 | thd100_baseline | printed (stretch) | -21.05 |  |  |  | dB |
-| function_typ | max 0.5 | 0.02779 |  |  |  | dB |
-| function | max 0.5 | 0.02779 | 0.03115 | 0.02629 | 0.01647 | dB |
+| function_typ | max 0.5 | 0.03063 |  |  |  | dB |
+| function | max 0.5 | 0.03063 | 0.03265 | 0.02805 | 0.02107 | dB |
 | output_cm | min 0.4 max 0.5 | 0.439 | 0.4172 | 0.4171 | 0.4826 | V |
-| stability_diff | max 10 | 0.5921 | 0.5162 | 0.423 | 0.7112 | % |
-| stability_cm | max 10 | 0.09114 to 0.2716 | 0.009622 to 0.2655 | 0.5178 to 0.7018 | 0.1524 to 0.2735 | % |
-| startup | max 0.1 | 0.01303 | 0.000101 | 9.002e-05 | 0.02326 | s |
-| prtrack_loop | max 10 | 2.912 | 2.308 | 2.747 | 5.988 | % |
-| prtrack_saturation | min 4 | 7.508 to 7.833 | 4.375 to 6.32 | 4.986 to 6.582 | 4.86 to 4.924 | UT |
-| ota_gain | min 64 | 68.55 | 69.18 | 66.19 | 66.75 | dB |
-| booster_pm | min 45 | 55.56 | 55.7 | 56.86 | 56.32 | deg |
-| output_cm_rest | min 0.4 max 0.5 | 0.4367 to 0.4409 |  |  |  | V |
+| stability_diff | max 10 | 0.5862 | 0.5135 | 0.4189 | 0.7018 | % |
+| stability_cm | max 10 | 0.05131 to 0.2595 | 0.04498 to 0.2544 | 0.5295 to 0.7189 | 0.1169 to 0.2576 | % |
+| startup | max 0.1 | 0.004665 | 0.0001035 | 9.328e-05 | 0.01958 | s |
+| prtrack_loop | max 10 | 2.341 | 1.832 | 1.941 | 4.991 | % |
+| prtrack_saturation | min 4 | 7.507 to 7.822 | 4.374 to 6.318 | 4.985 to 6.582 | 4.602 to 4.643 | UT |
+| ota_gain | min 64 | 68.52 | 69.16 | 66.16 | 66.73 | dB |
+| booster_pm | min 45 | 56.86 to 57.47 | 56.92 to 57.54 | 58.04 to 58.66 | 57.54 to 58.16 | deg |
+| output_cm_rest | min 0.4 max 0.5 | 0.4365 to 0.441 |  |  |  | V |
 
 The corners, from `signoff/corners.toml`:
 
@@ -101,7 +102,7 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with every other part not built yet: the layouts and their extraction, the model, two planted faults and the datasheet. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 57 dB at 100 Hz.
+Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, its planted circuit fault and the datasheet. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz.
 
 ## Commands
 
@@ -117,6 +118,7 @@ make check    # sets up, runs the tests and the whole sign-off, then prints sign
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier` |
+| `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`) and the finger join of the extraction (`fingers.py`) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the open items |

@@ -17,6 +17,7 @@ build/.setup: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice 45 is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	@test -x "$(PYTHON_EXE)" || { echo "KLayout's Python is not at $(PYTHON_EXE) (set PYTHON_EXE)"; exit 1; }
 	@mkdir -p build && touch $@
 
 # The kit's PCells write modules into TMPDIR, so each script gets a folder of its own.

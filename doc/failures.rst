@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry records what failed in simulation, its cause and the fix that is now in the design.
-Figures come from ``signoff sim`` runs of the benches named, on the schematics.
+Figures come from ``signoff sim`` or ``signoff run`` runs of the benches named, on the schematics
+unless an entry names the drawn layout or its extraction.
 
 OTA open-loop gain
 ------------------

@@ -1,10 +1,8 @@
 import sys
 
-from kit import METAL1, NWELL, Cell, mim, mos, tap
+from kit import GAP, METAL1, WELL_GAP, Cell, mim, place_row, tap, well
 
 cell = Cell("cmfb")
-GAP = 0.8
-WELL_GAP = 3.0
 PORTS = ["outp", "outn", "cmfb", "ibias", "vdd", "vss"]
 
 
@@ -13,30 +11,6 @@ def resistor(row, x, y, w, l, bends, nets):
     for net, pad in zip(nets, placed.boxes(METAL1)):
         cell.drop_metal1(row, net, pad.center().x, pad.top)
     return placed.bbox().right + GAP
-
-
-def devices(row, x, y, items):
-    """MOS devices and taps left to right; returns the extent of each item."""
-    spans = []
-    for item in items:
-        if isinstance(item, float):
-            x += item
-            continue
-        left = x
-        if item[0] in ("ntap1", "ptap1"):
-            kind, net = item
-            tap(cell, kind, row, net, x + (0.3 if kind == "ntap1" else 0), y + 0.3)
-            x += 1.6 + GAP
-        else:
-            kind, w, l, fingers, strips, gate = item
-            box = mos(cell, kind, row, x, y, w, l, fingers, strips, gate).bbox()
-            left, x = box.left, box.right + GAP
-        spans.append((left, x - GAP))
-    return spans
-
-
-def well(spans, first, last, bottom, top):
-    cell.rect(NWELL, spans[first][0] - 0.3, bottom - 0.5, spans[last][1] + 0.3, top + 0.5)
 
 
 # ROW 1, SENSE AND REFERENCE RESISTORS
@@ -83,10 +57,10 @@ pair += [("pmos", 20, 0.25, 2, ["ctail", "ctail"], "ctail"), ("ntap1", "ctail"),
          ("ntap1", "vdd"), ("pmos", 32, 2, 8, ["vdd", "ctail"], "pb"), ("ntap1", "vdd"),
          ("pmos", 32, 2, 8, ["vdd", "ctail"], "pb"), ("pmos", 8, 2, 2, ["vdd", "pb"], "pb"), ("ntap1", "vdd"),
          ("pmos", 1, 12, 1, ["vdd", "itail"], "pb"), ("ntap1", "vdd")]
-spans = devices("pmos", 0.0, y, pair)
-well(spans, 0, 11, y, y + 10)
-well(spans, 12, 15, y, y + 10)
-well(spans, 16, len(spans) - 1, y, y + 10)
+spans = place_row(cell, "pmos", 0.0, y, pair)
+well(cell, spans, 0, 11, y, y + 10)
+well(cell, spans, 12, 15, y, y + 10)
+well(cell, spans, 16, len(spans) - 1, y, y + 10)
 
 
 # ROW 3, NMOS
@@ -110,7 +84,7 @@ loads += [("ptap1", "vss"),
           ("ptap1", "vss"),
           ("nmos", 1, 40, 1, ["vss", "ilow"], "ilow"), ("nmos", 1, 40, 1, ["vss", "iout"], "ilow"),
           ("ptap1", "vss")]
-devices("nmos", 0.0, y, loads)
+place_row(cell, "nmos", 0.0, y, loads)
 
 
 # ROW 4, CAPACITORS

@@ -142,6 +142,37 @@ def mos(cell, kind, row, x, y, w, l, fingers, nets, gate):
     return device
 
 
+GAP = 0.8  # between neighbouring devices in a row
+WELL_GAP = 3.0  # between wells on different nets
+
+
+def place_row(cell, row, x, y, items):
+    """MOS devices and taps left to right with their bottoms at y; returns the extent of each.
+    An item is (kind, w, l, fingers, strip nets, gate net), ("ntap1", net), ("ptap1", net) or a
+    float, which is extra space."""
+    spans = []
+    for item in items:
+        if isinstance(item, float):
+            x += item
+            continue
+        left = x
+        if item[0] in ("ntap1", "ptap1"):
+            kind, net = item
+            tap(cell, kind, row, net, x + (0.3 if kind == "ntap1" else 0), y + 0.3)
+            x += 1.6 + GAP
+        else:
+            kind, w, l, fingers, strips, gate = item
+            box = mos(cell, kind, row, x, y, w, l, fingers, strips, gate).bbox()
+            left, x = box.left, box.right + GAP
+        spans.append((left, x - GAP))
+    return spans
+
+
+def well(cell, spans, first, last, bottom, top):
+    """One n-well over items first to last of a row."""
+    cell.rect(NWELL, spans[first][0] - 0.3, bottom - 0.5, spans[last][1] + 0.3, top + 0.5)
+
+
 def tap(cell, kind, row, net, x, y):
     """A 1 um substrate (ptap1) or well (ntap1) tie taken down to its net's track."""
     placed = cell.place(kind, {"w": "1u", "l": "1u"}, x, y)

@@ -1,36 +1,17 @@
 thd100: 100 Hz tone at 0 dB gain, tracking and baseline pseudo-resistor side by side
-.include ../circuits/preamp.spice
+.include thd100_track.inc
 
-.param vin_cm={0.5*vdd} amp_track=0.2 amp_base=0.2
+.param amp_base=0.2
 
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-vgain g 0 0
-ibias_track vdd ibias_track 5u
-itune_track vdd itune_track 0.5u
+* BASELINE PSEUDO-RESISTOR
 ibias_base vdd ibias_base 5u
-
-* MICROPHONE, 1 KOHM A LEG
-vsp_track sp_track 0 dc {vin_cm} ac 0.5 sin({vin_cm} {amp_track} 100 0 0 0)
-vsn_track sn_track 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} {amp_track} 100 0 0 180)
-rsp_track sp_track inp_track 1k
-rsn_track sn_track inn_track 1k
 vsp_base sp_base 0 dc {vin_cm} ac 0.5 sin({vin_cm} {amp_base} 100 0 0 0)
 vsn_base sn_base 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} {amp_base} 100 0 0 180)
 rsp_base sp_base inp_base 1k
 rsn_base sn_base inn_base 1k
-
-* DEVICES UNDER TEST, 2 PF ADC LOAD
-xtrack inp_track inn_track outp outn g g ibias_track itune_track vdd 0 preamp
-cop outp 0 2p
-con outn 0 2p
 xbase inp_base inn_base basep basen g g ibias_base vdd 0 preamp_baseline
 cbp basep 0 2p
 cbn basen 0 2p
-
-* OPERATING POINT GUESS
-* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
-.nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xtrack.sump)={0.366*vdd} v(xtrack.sumn)={0.366*vdd}
 .nodeset v(basep)={0.366*vdd} v(basen)={0.366*vdd} v(xbase.sump)={0.366*vdd} v(xbase.sumn)={0.366*vdd}
 
 .control

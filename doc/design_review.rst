@@ -94,8 +94,10 @@ judged by ``signoff run`` at every corner unless the row names fewer.
    * - R12
      - A single-pole OTA in the model makes an explicit solver take about 10^7 steps a second.
      - model run time
-     - An implicit solver or a quasi-static OTA.
-     - The model is not built yet, and row model_thd100 is pending.
+     - Fixed-step BDF2 with Newton's method, two steps a sample, compiled for one tone at a
+       time. The first, numpy-batched solver took 2 min 49 s at typ (see the failure notes).
+     - Bench ``model``: 117 records of 2^16 samples in 17 to 20 s at each corner. Row
+       model_thd100.
    * - S1
      - An NMOS follower from the replica's drain to its gate needs 1.16 V at slow_cold and 0 dB
        when it leaves 4 UT at fast_hot, above the 1.14 V supply.

@@ -419,3 +419,39 @@ Replica loop on the drawn layout
 - **Fix:** xe1 and xe2 are single-finger devices that face each other across one source
   diffusion 1.18 um wide, 14.2 um2 in all. ``prtrack_step`` on the extracted layout now gives
   5.0 % at fast_hot and 2.4 % at typ.
+
+Model solver run time
+---------------------
+
+- **Failed:** the first model solved every record side by side with numpy arrays, one BDF2 step
+  at a time. Its 117 records of 2^16 samples (the THD tone, THD against level and every code's
+  SNDR sweep) took 2 min 49 s at typ in the ``model`` bench, about 2 ms a step.
+- **Cause:** each step makes about 250 numpy calls on arrays of a hundred values, and the call
+  overhead, not the arithmetic, sets the time.
+- **Fix:** the equations are written once for one tone and compiled with numba, and the records
+  are solved one after another. The same 117 records take 17 to 20 s at each corner (run on the
+  block data of the ``model`` bench at each corner).
+
+OTA transfer in the model at the slow corners
+---------------------------------------------
+
+- **Failed:** the ``model`` bench stopped at slow_cold and slow_hot, because a degree-7
+  polynomial missed the OTA's DC transfer (input error against differential output, swept over
+  +-0.6 V) by 2.3 % of its span at slow_hot.
+- **Cause:** at 1.14 V the output stage leaves its linear range beyond about +-0.55 V, and the
+  input error rises from 0.26 mV to 1.4 mV in the last 60 mV, which no low-order polynomial
+  follows.
+- **Fix:** the OTA is swept over +-0.5 V, which covers the ADC's full scale of +-0.45 V, and
+  fitted with degree 9. The fit now misses by at most 0.013 % of the span at the four corners.
+
+Model noise and the time step
+-----------------------------
+
+- **Failed:** the model's SNDR at -60 dBFS (code 3, 1 kHz, typ) moved from 6.02 dB to 5.74 dB as
+  the BDF2 steps a sample went from 1 to 8.
+- **Cause:** the noise sequence was drawn at the step rate with the density held beyond the
+  .noise sweep, so finer steps brought more noise above the ADC's Nyquist frequency, which the
+  sampling folds into the band.
+- **Fix:** the noise is band-limited to the ADC's Nyquist frequency. The same SNDR reads 6.03 dB
+  and 6.02 dB at 2 and 4 steps a sample. Noise that a real sampler would fold in from above
+  20 kHz is left out of the model.

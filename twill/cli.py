@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from twill import chain, harmonics, sweep, waveform
+from twill import chain, harmonics, model_bench, sweep, waveform
 from twill.records import MeasurementError, read_record
 
 
@@ -131,6 +131,11 @@ def run_chain(arguments):
     report("idd_ua", supply_current * 1e6)
 
 
+def run_model(arguments):
+    for name, value in model_bench.run(*model_bench.environment()):
+        report(name, value)
+
+
 # ARGUMENTS
 
 def build_parser():
@@ -206,6 +211,10 @@ def build_parser():
     chain_command.add_argument("--pairs", type=int, required=True)
     chain_command.add_argument("--instance", default="xdut")
     chain_command.add_argument("--legs", choices=["a", "ab", "ac", "abc"], required=True)
+
+    model_command = commands.add_parser(
+        "model", help="block runs at the corner under signoff, the model, and its figures")
+    model_command.set_defaults(action=run_model)
     return parser
 
 

@@ -52,6 +52,20 @@ The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor
 
 Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
 
+## Model
+
+`twill/model.py` predicts what the ADC sees over records far longer than a transistor run can afford. Each side's summing node balances the charge of its input capacitor, the feedback capacitors of the code and the current of its chain, and the output node balances the OTA's current against its load and the feedback capacitors:
+
+```
+d/dt [(Cin + Cf) sp - Cf y/2 + Cin u/2]   = ip(y/2 - sp)
+d/dt [(Cin + Cf) sn + Cf y/2 - Cin u/2]   = in(-y/2 - sn)
+d/dt [(Cout + Cf) y/2 - Cf (sp - sn)/2]   = gm/2 (sn - sp - e(y)) - (ip - in)/2
+```
+
+Here u is the differential input, y the differential output, ip and in the chains' measured I-V curves, e(y) the OTA's measured DC transfer (the input error at which it holds y) and gm = 2 pi fu CL its transconductance from the unity-gain frequency on a 47 pF load. The OTA's pole lies six decades above the corner, so the equations are solved with fixed-step BDF2, two steps a sample, and Newton's method to 1 nV (at most 8 iterations). Noise enters at the input as a seeded Gaussian sequence shaped to the .noise density of the code, up to the ADC's Nyquist frequency. The output is sampled at 40.2 kHz, so that 100 Hz and 1 kHz fall in bins 163 and 1630 of a 2^16-sample record, and quantized by an ideal 10-bit ADC with 0.9 Vpp differential full scale.
+
+The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corner from its own block runs on the extracted core (`benches/model_chain.sp`, `model_ota.sp`, `model_noise.sp`), runs the thd100 bench's tracking half (`benches/model_thd100.sp`), and prints the model's THD at 100 Hz against the transistors' (row model_thd100, at most 3 dB apart), its peak SNDR and its dynamic range at every code and both tones. Its 117 records of 2^16 samples take under 20 s a corner.
+
 ## Results
 
 <!-- results: written by doc/results_table.py -->

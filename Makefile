@@ -5,8 +5,10 @@ SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power functi
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := ota cmfb prtrack pr_baseline
+JOBS ?= 2
+RUN ?=
 
-.PHONY: all setup layout extracted pictures typ test check clean
+.PHONY: all setup layout extracted pictures typ curves datasheet test check clean
 
 all: typ
 
@@ -40,6 +42,19 @@ pictures: layout
 # Typical corner, every bench of the specification, mismatch samples left out
 typ: setup extracted
 	signoff sim $(CONFIG) $(SPEC_BENCHES) --corner typ --samples 0
+
+# THD against output level for the datasheet. Its configuration stays out of signoff/, so CI
+# never runs it, and its folder stays out of build/signoff/.
+curves: setup extracted
+	signoff sim benches/curves.toml thd100_levels thd1k_levels --corner typ --samples 0 -j $(JOBS) --out build/curves
+	$(PYTHON) doc/thd_levels.py build/curves/spec/values.csv doc/thd_levels.csv \
+		"signoff sim benches/curves.toml at commit $$(git describe --always --dirty)"
+
+# Tables and plots from the last signoff run of every configuration. RUN names that run in print.
+datasheet: setup
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="signoff run at commit abc1234"'; exit 1; }
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --records build/signoff/preamp --model build/signoff/preamp \
+		$(CONFIGS:signoff/%.toml=build/signoff/%/spec/values.csv)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

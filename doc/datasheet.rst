@@ -1,0 +1,289 @@
+twill-preamp datasheet
+======================
+
+twill-preamp is the microphone preamplifier of a hearing-aid sound processor on IHP SG13G2. It is
+a fully differential, capacitively coupled amplifier with four gains (0, 3.5, 6 and 15.6 dB) set
+by two pins, a 40 Hz high-pass corner and a 20 kHz audio band. It drives the 2 pF per side
+capacitor array of a 10-bit SAR ADC with 0.9 Vpp differential full scale.
+
+The gain is the ratio of the input capacitors (12 Cu, Cu = 7.5 pF of cap_cmim) to the feedback
+group that the code selects. A folded-cascode OTA with a PMOS input pair and gain-boosted NMOS
+cascodes closes the loop, and a continuous-time resistive-sense CMFB holds the output common mode
+at 0.366 VDD. The DC path of each summing node is a tracking pseudo-resistor of 24 balanced NMOS
+pairs. Each pair has a replica whose source sits on a buffered copy of the pair's middle node, so
+the gate follows the source over the whole swing and the resistance stays 2 N UT / Iu. ITUNE sets
+Iu, and the gain pins switch unit legs of its mirror in the ratio 6:4:3:1 together with the
+feedback capacitors, so R Cf and with it the corner are the same at every gain.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 60
+
+   * - Pin
+     - Type
+     - Direction
+     - Level
+   * - INP, INN
+     - analog
+     - input
+     - Microphone signal through the 90 pF input capacitor of each side, so the source sets no
+       DC level inside the IP. Full scale at the output is reached with 0.9 Vpp differential
+       divided by the gain.
+   * - OUTP, OUTN
+     - analog
+     - output
+     - Common mode 0.366 VDD, 0.9 Vpp differential full scale, 2 pF per side of ADC load.
+   * - G0, G1
+     - digital
+     - input
+     - CMOS levels (VSS and VDD). A weak pull-down of about 0.1 uA makes an open pin read low.
+   * - IBIAS
+     - bias current
+     - input
+     - 5 uA flowing into the pin from a source tied to VDD. It biases the OTA and the CMFB.
+   * - ITUNE
+     - bias current
+     - input
+     - 0.5 uA flowing into the pin from a source tied to VDD. It sets the pseudo-resistors.
+   * - VDD
+     - supply
+     -
+     - 1.14 to 1.32 V.
+   * - VSS
+     - ground
+     -
+     - 0 V, also the substrate.
+
+Gain codes
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - G1
+     - G0
+     - Gain
+     - Cf
+     - Tuning legs
+   * - 0
+     - 0
+     - 0 dB (12/12)
+     - 12 Cu
+     - 6
+   * - 0
+     - 1
+     - 3.52 dB (12/8)
+     - 8 Cu
+     - 4
+   * - 1
+     - 0
+     - 6.02 dB (12/6)
+     - 6 Cu
+     - 3
+   * - 1
+     - 1
+     - 15.56 dB (12/2)
+     - 2 Cu
+     - 1
+
+OUTP - OUTN follows INP - INN with the gain of the code.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Nominal
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.14
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - IBIAS
+     -
+     - 5
+     -
+     - uA
+   * - ITUNE
+     -
+     - 0.5
+     -
+     - uA
+   * - Load on each output
+     -
+     - 2
+     -
+     - pF
+   * - Source resistance of each input leg
+     -
+     - 1
+     -
+     - kOhm
+
+Both bias currents come from outside and were simulated at their nominal values only. There is
+no trim, so every figure below is untrimmed. The corner is proportional to ITUNE, because the
+pseudo-resistance is 2 N UT / Iu. Without ITUNE the chains lose their bias and the summing nodes
+their DC path.
+
+Results
+-------
+
+Every figure below was simulated by ``signoff`` and is printed as it stands in the run's
+``spec/values.csv``. The Source column says where it comes from:
+
+- **extracted**: every cell of the bench was simulated from its extracted layout (Magic, with the
+  parallel fingers joined again by ``layout/fingers.py`` and every wiring capacitance kept).
+- **schematic**: at least one cell of the bench was simulated from its schematic. In
+  ``signoff/preamp.toml`` and ``signoff/crossed.toml`` that is the cap bank alone, with estimated
+  wire loads, while the OTA, the CMFB and both pseudo-resistors are extracted. The sentence above
+  each table names the cells.
+- **model**: the figure comes from bench ``model``, the Python model of the amplifier, whose
+  parameters come from block simulations at the same corner.
+- **no figure**: the row gave no value in that run.
+
+A range gives the least and greatest of several values at one corner (codes, instances, or
+mismatch samples with their count). The limits of the rows in ``signoff/preamp.limits.toml`` are
+the specification's. Rows prtrack_loop, prtrack_saturation, ota_gain, booster_pm,
+output_cm_rest, cmfb_error and pr_baseline_r are the project's own. A stretch row is printed and
+gates nothing.
+
+.. include:: datasheet_tables.rst
+
+Tracking chain against the baseline
+-----------------------------------
+
+The 100 Hz THD bench (``thd100``) runs the tracking chain and a baseline preamplifier side by
+side at the same output level, load and bias. The baseline is the same amplifier with one
+two-transistor PMOS pseudo-resistor a side, of equal nominal resistance at typ (row
+pr_baseline_r). Its gates sit on a fixed divider tap and do not follow the signal. Near the
+corner the pseudo-resistor carries signal current, so its resistance moves with the swing and
+the output distorts. At typ the tracking chain gives |thd100_g0-typ| (row thd100_g0) and the baseline
+|thd100_baseline-typ| (row thd100_baseline), both marked schematic as above, from
+|results-run|. The baseline is run at typ only.
+
+Dynamic range
+-------------
+
+The model predicts SNDR against amplitude through an ideal 10-bit quantizer with 0.9 Vpp
+differential full scale, over long records that a transistor run could not afford. It covers
+levels from -60 to 0 dBFS at 100 Hz and 1 kHz and every code. Row model_thd100 holds the model
+to the transistors' THD at 100 Hz at every corner. Rows model_thd100_db, model_sndr_peak and
+model_dynamic_range print the model's own figures.
+
+Plots
+-----
+
+.. figure:: response.png
+
+   Gain against frequency at the four codes, typ. Bench ``hp``, schematic cap bank with the
+   other blocks extracted, from |results-run|.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density at 15.6 dB, typ, from ``.noise``. Bench ``noise``, schematic
+   cap bank with the other blocks extracted, from |results-run|. Row noise_g15p6 integrates it
+   over the shaded band.
+
+.. figure:: thd_levels.png
+
+   THD against differential output level at code 0, typ. The transistor points are in
+   ``doc/thd_levels.csv``, from benches ``thd100_levels`` and ``thd1k_levels`` (schematic cap bank
+   with the other blocks extracted) in |curves-run|. The model curves are from bench ``model``
+   in |results-run|.
+
+.. figure:: sndr.png
+
+   Model SNDR against level through an ideal 10-bit quantizer, every code at 100 Hz and 1 kHz,
+   typ. Bench ``model`` in |results-run|.
+
+.. figure:: spread.png
+
+   High-pass corner at each code over the corners and the mismatch samples at typ, THD at
+   100 Hz over the corners, and noise over the corners and the crossings of
+   ``signoff/crossed.toml``. Rows of the tables above, from |results-run|.
+
+Drawn blocks
+------------
+
+The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by
+KLayout scripts in ``layout/``. Each has its own configuration for DRC, LVS, extraction and a row
+on the block alone. The pictures are written by ``doc/layout_pictures.py`` (``make pictures``).
+
+- OTA: the input pair in common-centroid ABBA order with a dummy at each end, in one well tied to
+  the tail.
+- CMFB: the two sense legs and the reference replica leg in common-centroid order, and the error
+  pair in ABBA order.
+- Tracking pseudo-resistor: the pairs of the two sides interleaved as upright columns under a
+  common-centroid tuning mirror.
+- Baseline: one two-finger PMOS a side.
+
+.. figure:: layout_ota.png
+
+   OTA.
+
+.. figure:: layout_cmfb.png
+
+   CMFB.
+
+.. figure:: layout_prtrack.png
+
+   Tracking pseudo-resistor.
+
+.. figure:: layout_pr_baseline.png
+
+   Baseline pseudo-resistor.
+
+There is no logic block. The gain decode is two inverters and two weak pull-downs inside the cap
+bank, simulated as transistors in every row, so the IP has no RTL, logic bench or OpenROAD flow.
+
+Known limits
+------------
+
+Gain change
+   A code change under signal leaves a step at the output, because the summing node shares its
+   charge with the feedback group that joins or leaves. The step decays with the high-pass time
+   constant of about 4 ms, so the system must allow 25 ms after a code change before it uses the
+   output. Bench ``function`` dwells 25 ms at each code and judges the last 5 ms (rows
+   function_typ and function). The size of the step is not a row.
+
+Start-up
+   Row startup gives the time from power-up at 0 V until both outputs and both summing nodes are
+   within 20 mV of the operating point that the same deck solves, at code 3. The supply, the
+   bias currents and the gain pins ramp together in 10 us. The figure at each corner is in the
+   table of ``signoff/preamp.toml``.
+
+What was not simulated
+   - The cap bank and its gain decode have no layout. They are simulated from the schematic with
+     estimated wire loads.
+   - Noise comes from ``.noise`` alone. ngspice's devices are silent in transient, so the THD and
+     function runs are noiseless, and the model takes its noise from the ``.noise`` density.
+     ngspice has no periodic noise analysis, and the noise that the ADC's sampling folds into
+     the band was not simulated.
+   - The IP has no power-on reset, and no power-up other than the common 10 us ramp was run (a
+     bias current that arrives late, or a slow supply).
+   - Supply and substrate rejection were not simulated.
+   - Mismatch was run with 20 fixed-seed samples for the high-pass corner at every code (typ) and
+     for the output common mode at rest (typ and two crossings). Every other row is at the
+     corners only.
+   - The bias currents were held at their nominal values, from ideal testbench sources.
+
+Regenerating
+------------
+
+``make curves`` runs the THD against level at typ and writes ``doc/thd_levels.csv``. After a
+``signoff run`` of every configuration, ``make datasheet RUN="..."`` writes
+``datasheet_tables.rst`` and the plots from ``build/signoff/NAME/``, with RUN naming the run as it
+is to be printed.

@@ -102,13 +102,15 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, its planted circuit fault and the datasheet. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz.
+Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, its planted circuit fault and the datasheet's tables and plots. The datasheet itself is `doc/datasheet.rst`. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz.
 
 ## Commands
 
 ```
 make          # sets up and runs every bench of the specification at the typical corner
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
+make curves   # THD against output level at typ for the datasheet, into doc/thd_levels.csv
+make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
 `make check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The whole run of `.ci/run` at commit 7c96781 took 21 minutes on 8 cores and 128 CPU minutes. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
@@ -123,4 +125,4 @@ make check    # sets up, runs the tests and the whole sign-off, then prints sign
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the open items |
 | `tests/` | pytest tests of the measurements, their inputs and the planted faults |
-| `doc/` | design review table and design failure notes |
+| `doc/` | datasheet with its tables and plots and their scripts, design review table and design failure notes |

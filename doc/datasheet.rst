@@ -134,15 +134,16 @@ Operating conditions
      - kOhm
 
 Both bias currents come from outside and were simulated at their nominal values only. There is
-no trim, so every figure below is untrimmed. The corner is proportional to ITUNE, because the
-pseudo-resistance is 2 N UT / Iu. Without ITUNE the chains lose their bias and the summing nodes
-their DC path.
+no trim, so every figure below is untrimmed. By design the corner is proportional to ITUNE,
+because the pseudo-resistance is 2 N UT / Iu. Without ITUNE the chains lose their bias and the
+summing nodes their DC path.
 
 Results
 -------
 
-Every figure below was simulated by ``signoff`` and is printed as it stands in the run's
-``spec/values.csv``. The Source column says where it comes from:
+The tables give every row of each sign-off configuration at every corner of its run, read from
+the run's ``spec/values.csv`` and rounded to four digits. The Source column says where a figure
+comes from:
 
 - **extracted**: every cell of the bench was simulated from its extracted layout (Magic, with the
   parallel fingers joined again by ``layout/fingers.py`` and every wiring capacitance kept).

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
@@ -13,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from twill.records import MeasurementError, read_record  # noqa: E402
+from twill.records import MeasurementError, parse_float, read_record  # noqa: E402
 
 PROGRAM = "doc/datasheet.py"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -65,12 +64,9 @@ def read_text(path, what):
 
 def number(text, path, line_number):
     try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{path}:{line_number}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}:{line_number}: '{text}' is not a finite number")
-    return value
+        return parse_float(text, path, line_number)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_values(path):

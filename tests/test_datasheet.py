@@ -82,10 +82,10 @@ def test_missing_values_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("row,where,value", "row,corner,value", "header"),
-    ("-76.7912", "-76.79.12", ":3: '-76.79.12' is not a number"),
+    ("-76.7912", "-76.79.12", ":3: non-numeric field '-76.79.12'"),
     ("40.3035,Hz,schematic", "40.3035,Hz", ":5: 4 fields"),
     ("0.84,dB,schematic", "0.84,dB,drawn", ":15: netlist 'drawn'"),
-    ("44.1093", "nan", ":8: 'nan' is not a finite number"),
+    ("44.1093", "nan", ":8: field 'nan' is not a finite number"),
     ("gain,typ", "gain_g0,typ", "row gain_g0 is not in"),
     ("gain,typ", "gain,fast", "corner fast is not in"),
 ])

@@ -57,8 +57,8 @@ def test_printed_reads_one_value():
 @pytest.mark.parametrize("text, message", [
     ("other = 1\n", "0 times"),
     ("unit_cap = 1\nunit_cap = 2\n", "2 times"),
-    ("unit_cap = failed\n", "not a number"),
-    ("unit_cap = nan\n", "nan"),
+    ("unit_cap = failed\n", "non-numeric"),
+    ("unit_cap = nan\n", "not a finite number"),
 ])
 def test_printed_refuses_missing_repeated_or_garbled(text, message):
     with pytest.raises(MeasurementError, match=message):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from twill import harmonics, model, sweep
-from twill.records import MeasurementError, read_record
+from twill.records import MeasurementError, parse_float, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -65,13 +65,7 @@ def printed(text, name, deck):
     values = [value for key, value in _VALUE.findall(text) if key == name]
     if len(values) != 1:
         raise MeasurementError(f"{deck} printed {name} {len(values)} times, not once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise MeasurementError(f"{deck} printed {name} = {values[0]}, not a number") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"{deck} printed {name} = {values[0]}")
-    return value
+    return parse_float(values[0], deck, name)
 
 
 # MODEL PARAMETERS

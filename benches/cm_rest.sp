@@ -25,7 +25,7 @@ con outn 0 2p
 .control
 op
 let vcm = (v(outp) + v(outn))/2
-let verr = (v(xdut.xamp.xcmfb.sense) - v(xdut.xamp.xcmfb.refg))*1e3
+let verr = (v(xdut.xamp.xcore.xcmfb.sense) - v(xdut.xamp.xcore.xcmfb.refg))*1e3
 echo "vcm_out_v = $&vcm"
 echo "sense_error_mv = $&verr"
 .endc

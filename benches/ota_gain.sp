@@ -1,13 +1,13 @@
 ota_gain: open-loop differential gain of the ota at 1 kHz, with the CMFB on its outputs
 * The CMFB is a schematic here, so this bench judges the ota's own layout.
 .include ../circuits/cmfb.spice
+.include ../circuits/preamp.spice
 
 * OPEN LOOP
 * The inputs follow the opposite outputs below 1 nHz only, through buffers that also take the gate leakage.
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xota inp inm outp outn cmfb ibias vdd 0 boostp boostn boostp boostn ota
-xcmfb outp outn cmfb ibias vdd 0 cmfb
+xcore inp inm outp outn ibias vdd 0 core
 rlpp outn fbp 1g
 rlpm outp fbm 1g
 clpp fbp 0 1

@@ -1,11 +1,11 @@
 ota open loop, loop gain, noise and distortion at the 0 dB load
+.include ../circuits/preamp.spice
 
 * OPEN LOOP
 * The inputs follow the opposite outputs below 1 nHz only, through buffers that also take the gate leakage.
 vddo vddo 0 {vdd}
 ibo vddo bo 5u
-xo_ota inpo inmo outpo outno cmo bo vddo 0 bpo bno bpo bno ota
-xo_cmfb outpo outno cmo bo vddo 0 cmfb
+xo inpo inmo outpo outno bo vddo 0 core
 rlpp outno fbop 1g
 rlpm outpo fbom 1g
 clpp fbop 0 1
@@ -22,8 +22,7 @@ cln outno 0 17.5p
 * the DC paths here are noiseless 800 MOhm resistors from the same slow buffers.
 vddn vddn 0 {vdd}
 ibn vddn bn 5u
-xn_ota inpn inmn outpn outnn cmn bn vddn 0 bpn bnn bpn bnn ota
-xn_cmfb outpn outnn cmn bn vddn 0 cmfb
+xn inpn inmn outpn outnn bn vddn 0 core
 rlnp outnn fbnp 1g
 rlnm outpn fbnm 1g
 clnp fbnp 0 1
@@ -41,8 +40,7 @@ clnn2 outnn 0 17.5p
 * LOOP AT 0 DB
 vddl vddl 0 {vdd}
 ibl vddl bl 5u
-xl_ota inpl inml outpl outnl cml bl vddl 0 bpl bnl bpl bnl ota
-xl_cmfb outpl outnl cml bl vddl 0 cmfb
+xl inpl inml outpl outnl bl vddl 0 core
 cfp outpl fbm 30p
 cfn outnl fbp 30p
 rfp outpl fbm 133meg
@@ -63,14 +61,14 @@ ibrm 0 inml dc 0 ac 0
 op
 let vcm = (v(outpo) + v(outno))/2
 let idd = -i(vddo)*1e6
-let verr = (vcm - v(xo_cmfb.vref))*1e3
-let vdsink = v(xo_ota.foldp)
-let vdcasc = vcm - v(xo_ota.foldp)
-let vsdtop = v(vddo) - v(xo_ota.srcp)
-let vsdtail = v(vddo) - v(xo_ota.tail)
-let vsgin = v(xo_ota.tail) - v(inmo)
-let vsddrain = v(xo_ota.tail) - v(xo_ota.dpp)
-let vgdin = v(inmo) - v(xo_ota.dpp)
+let verr = (vcm - v(xo.xcmfb.vref))*1e3
+let vdsink = v(xo.xota.foldp)
+let vdcasc = vcm - v(xo.xota.foldp)
+let vsdtop = v(vddo) - v(xo.xota.srcp)
+let vsdtail = v(vddo) - v(xo.xota.tail)
+let vsgin = v(xo.xota.tail) - v(inmo)
+let vsddrain = v(xo.xota.tail) - v(xo.xota.dpp)
+let vgdin = v(inmo) - v(xo.xota.dpp)
 echo "vcm_out_v = $&vcm"
 echo "vcm_error_mv = $&verr"
 echo "idd_ua = $&idd"

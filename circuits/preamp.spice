@@ -1,3 +1,10 @@
+.subckt core inp inm outp outn ibias vdd vss
+* Each booster drives the cascode gate of its own side. ota_boost opens that loop at the
+* cascode gate, so it keeps a copy of this hookup with the gates brought out.
+xota inp inm outp outn cmfb ibias vdd vss boostp boostn boostp boostn ota
+xcmfb outp outn cmfb ibias vdd vss cmfb
+.ends core
+
 * The tracking and the baseline top levels share one amplifier, so they differ only in
 * their pseudo-resistors.
 .subckt amplifier inp inn outp outn sump sumn g0 g1 g0b g1b ibias vdd vss
@@ -35,8 +42,7 @@ xwoutp outp vss cparasitic c=50f
 xwoutn outn vss cparasitic c=50f
 
 * AMPLIFIER
-xota sumn sump outp outn cmfb ibias vdd vss boostp boostn boostp boostn ota   ; INP reaches sumn, so OUTP follows INP
-xcmfb outp outn cmfb ibias vdd vss cmfb
+xcore sumn sump outp outn ibias vdd vss core   ; INP reaches sumn, so OUTP follows INP
 xbank outp outn sump sumn g0 g1 g0b g1b vdd vss capbank
 .ends amplifier
 

@@ -133,7 +133,7 @@ make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plot
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier` |
+| `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier`, whose OTA and CMFB, with the boosters on the cascode gates, form `core` |
 | `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`) and the finger join of the extraction (`fingers.py`) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |

@@ -118,6 +118,19 @@ The corners, from `signoff/corners.toml`:
 
 Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, its planted circuit fault and the datasheet's tables and plots. The datasheet itself is `doc/datasheet.rst`. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The row named in its `[[fault]]` entry must then fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `c_switch_polarity.patch` | group C's switches take the raw G1 pin in place of its decoded inverse | gain_g0 |
+| `boosters_joined.patch` | both boosters of `core` drive one net, so the cascodes lose their boost for a differential signal | ota_gain |
+| `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |
+| `c_legs_off.patch` (`signoff/prtrack.toml`) | the group C tuning legs left off while the cap bank still switches group C in | lvs |
+
+The joined boosters also move the model, whose OTA gain comes from its own OTA run. The `model` bench at typ on the tree of commit 73e6ff1 with the patch applied read `ota_a0_db` 50.3 dB and `ota_unity_hz` 1.22 MHz, against 72.0 dB and 1.50 MHz without it.
+
 ## Commands
 
 ```
@@ -136,7 +149,7 @@ make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plot
 | `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier`, whose OTA and CMFB, with the boosters on the cascode gates, form `core` |
 | `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`) and the finger join of the extraction (`fingers.py`) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
-| `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling) |
+| `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling), the dynamic-range model (`model.py`) and its bench (`model_bench.py`) |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the open items |
 | `tests/` | pytest tests of the measurements, their inputs and the planted faults |
 | `doc/` | datasheet with its tables and plots and their scripts, design review table and design failure notes |

@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/preamp.toml
-CONFIGS = signoff/preamp.toml signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
+CONFIGS = signoff/preamp.toml $(SIDE_CONFIGS)
+SIDE_CONFIGS = signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -59,9 +60,17 @@ datasheet: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run, and any that fails fails the target.
+# Every configuration is run, and any that fails fails the target. The smaller ones run one
+# after another beside the whole circuit's, on two cores, because its long benches and its
+# faults leave cores idle. Each writes a log of its own, printed in order at the end.
 check: test extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check; status=0; \
+	signoff run signoff/preamp.toml > build/check/preamp.log 2>&1 & whole=$$!; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config -j 2 > build/check/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$whole || status=1; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

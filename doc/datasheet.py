@@ -232,10 +232,14 @@ def cell(values, scale, samples):
     return text + f" ({len(samples)} samples)" * bool(samples)
 
 
-def source(spec, entry):
+def source(run, spec, entry):
     if spec.get("figure", "").split(".")[0] == MODEL_BENCH:
         return "model"
-    return SOURCES[entry["netlist"]] if entry else "no figure"
+    if not entry:
+        return "no figure"
+    if SOURCES[entry["netlist"]] == "schematic" and run.drawn:
+        return f"extracted, schematic {listed(run.schematic)}"
+    return SOURCES[entry["netlist"]]
 
 
 def table_cells(run):
@@ -246,7 +250,7 @@ def table_cells(run):
         unit, scale = display_unit(spec.get("unit", entry["unit"] if entry else ""), every)
         corners = [cell(entry["values"].get(corner, []), scale, entry["samples"].get(corner, ()))
                    if entry else "" for corner in run.corners]
-        lines.append([name, limit_text(spec, scale), source(spec, entry), *corners, unit])
+        lines.append([name, limit_text(spec, scale), source(run, spec, entry), *corners, unit])
     return lines
 
 

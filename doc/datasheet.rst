@@ -147,10 +147,11 @@ comes from:
 
 - **extracted**: every cell of the bench was simulated from its extracted layout (Magic, with the
   parallel fingers joined again by ``layout/fingers.py`` and every wiring capacitance kept).
-- **schematic**: at least one cell of the bench was simulated from its schematic. In
-  ``signoff/preamp.toml`` and ``signoff/crossed.toml`` that is the cap bank alone, with estimated
-  wire loads, while the OTA, the CMFB and both pseudo-resistors are extracted. The sentence above
-  each table names the cells.
+- **extracted, schematic capbank**: the OTA, the CMFB and both pseudo-resistors were simulated
+  from their extracted layouts and the cap bank, which is not drawn, from its schematic with
+  estimated wire loads. This is every row of ``signoff/preamp.toml`` and
+  ``signoff/crossed.toml``.
+- **schematic**: every cell of the bench was simulated from its schematic.
 - **model**: the figure comes from bench ``model``, the Python model of the amplifier, whose
   parameters come from block simulations at the same corner.
 - **no figure**: the row gave no value in that run.
@@ -172,17 +173,37 @@ two-transistor PMOS pseudo-resistor a side, of equal nominal resistance at typ (
 pr_baseline_r). Its gates sit on a fixed divider tap and do not follow the signal. Near the
 corner the pseudo-resistor carries signal current, so its resistance moves with the swing and
 the output distorts. At typ the tracking chain gives |thd100_g0-typ| (row thd100_g0) and the baseline
-|thd100_baseline-typ| (row thd100_baseline), both marked schematic as above, from
-|results-run|. The baseline is run at typ only.
+|thd100_baseline-typ| (row thd100_baseline), both on the extracted core with the schematic cap
+bank, from |results-run|. The baseline is run at typ only.
 
 Dynamic range
 -------------
 
 The model predicts SNDR against amplitude through an ideal 10-bit quantizer with 0.9 Vpp
-differential full scale, over long records that a transistor run could not afford. It covers
-levels from -60 to 0 dBFS at 100 Hz and 1 kHz and every code. Row model_thd100 holds the model
-to the transistors' THD at 100 Hz at every corner. Rows model_thd100_db, model_sndr_peak and
-model_dynamic_range print the model's own figures.
+differential full scale, over records of 2^16 samples at 40.2 kHz that a transistor run could
+not afford. It balances the charge on both summing nodes and the output with the chains'
+measured I-V curves, the OTA's measured DC transfer and transconductance and the .noise density
+of each code, all from block runs of bench ``model`` at the same corner, and solves the
+equations with fixed-step BDF2 (the Model section of the README gives them). It covers levels from -60 to 0 dBFS at 100 Hz
+and 1 kHz at every code. The model was run at the four corners of ``signoff/preamp.toml`` in
+|results-run|:
+
+- The model's THD at 100 Hz lies within 0.13 dB of the transistors' at typ, slow_cold and
+  fast_hot and within 0.89 dB at slow_hot, where both are near -91 dB (row model_thd100, at
+  most 3 dB).
+- Peak SNDR is 61.3 to 61.9 dB over every code, tone and corner, against 61.96 dB for the ideal
+  quantizer alone, so the preamplifier's noise and distortion cost at most 0.7 dB at full scale
+  (row model_sndr_peak).
+- The level at which SNDR would reach 0 dB lies 62.1 to 62.4 dB below full scale (row
+  model_dynamic_range). Below about -50 dBFS the tone spans only a few codes and the quantizer's
+  error no longer behaves as noise, so the SNDR curve flattens there.
+
+The model leaves out the summing node's parasitic capacitance, the 1 kOhm source, the switch
+resistance of the cap bank, the output common mode (held by an ideal CMFB) and the noise above
+20 kHz that a sampler with no anti-alias filter folds into the band. At 1 kHz the transistors
+show a THD floor near -98 dB at every level (``doc/thd_levels.csv``), which the model, whose
+distortion comes from the chains and the OTA's DC transfer alone, does not reproduce. Its
+origin was not looked into.
 
 Plots
 -----

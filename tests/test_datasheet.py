@@ -43,11 +43,11 @@ def test_known_cells():
     cells = datasheet.table_cells(run)
     assert cells[0] == ["Row", "Limit", "Source", "typ", "slow", "Unit"]
     rows = {row[0]: row[1:] for row in cells[1:]}
-    assert rows["thd"] == ["at most -60", "schematic", "-79.82", "-76.79", "dB"]
-    assert rows["hp"] == ["20 to 80", "schematic", "40.3", "36.05", "Hz"]
-    assert rows["hp_mismatch"] == ["20 to 80", "schematic", "37.47 to 44.11 (3 samples)", "", "Hz"]
-    assert rows["bw"] == ["at least 200", "schematic", "446.8", "434.7", "kHz"]
-    assert rows["settle"] == ["at most 100", "schematic", "4.665", "0.1035", "ms"]
+    assert rows["thd"] == ["at most -60", "extracted, schematic bank", "-79.82", "-76.79", "dB"]
+    assert rows["hp"] == ["20 to 80", "extracted, schematic bank", "40.3", "36.05", "Hz"]
+    assert rows["hp_mismatch"] == ["20 to 80", "extracted, schematic bank", "37.47 to 44.11 (3 samples)", "", "Hz"]
+    assert rows["bw"] == ["at least 200", "extracted, schematic bank", "446.8", "434.7", "kHz"]
+    assert rows["settle"] == ["at most 100", "extracted, schematic bank", "4.665", "0.1035", "ms"]
     assert rows["gain"] == ["at least 64", "extracted", "68.52", "", "dB"]
     assert rows["model_error"] == ["at most 3", "model", "0.84", "1.91", "dB"]
     assert rows["power"] == ["at most 200 (stretch)", "no figure", "", "", "uW"]
@@ -65,7 +65,7 @@ def test_table_names_its_run():
     assert text.startswith(".. Written by doc/datasheet.py")
     assert f"list-table:: ``{CONFIGS / 'small.toml'}``, signoff run at commit 0000000" in text
     assert "   * - slow\n     - ss\n     - 1.14\n     - 0\n     - wcs\n     - wcs\n     - ``small``" in text
-    assert "   * - hp_mismatch\n     - 20 to 80\n     - schematic\n     - 37.47 to 44.11 (3 samples)\n     -\n" in text
+    assert "   * - hp_mismatch\n     - 20 to 80\n     - extracted, schematic bank\n     - 37.47 to 44.11 (3 samples)\n     -\n" in text
 
 
 # BAD INPUT

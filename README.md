@@ -69,14 +69,14 @@ The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corn
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-Figures from `signoff run signoff/preamp.toml at commit b5f7521, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads. A range gives the least and greatest of several values (mismatch samples, codes or instances).
+Figures from `signoff run signoff/preamp.toml at commit fcba287, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads, except the model rows, which come from bench model. A range gives the least and greatest of several values (mismatch samples, codes or instances).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| thd100_g0 | max -60 | -79.82 | -76.79 | -90.42 | -83.7 | dB |
-| thd100_stretch | max -70 (stretch) | -79.82 | -76.79 | -90.42 | -83.7 | dB |
-| thd1k_g0 | max -66 | -95.8 | -92.73 | -92.76 | -100.4 | dB |
-| thd1k_g15p6 | max -66 | -94.88 | -91.67 | -90.84 | -98.36 | dB |
+| thd100_g0 | max -60 | -79.83 | -76.79 | -90.42 | -83.71 | dB |
+| thd100_stretch | max -70 (stretch) | -79.83 | -76.79 | -90.42 | -83.71 | dB |
+| thd1k_g0 | max -66 | -95.81 | -92.73 | -92.76 | -100.4 | dB |
+| thd1k_g15p6 | max -66 | -94.92 | -91.64 | -90.86 | -98.33 | dB |
 | noise_g15p6 | max 10 | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
 | noise_stretch | max 6 (stretch) | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
 | gain_g0 | min -0.3 max 0.3 | -0.002917 | -0.001287 | -0.001528 | -0.007099 | dB |
@@ -90,21 +90,25 @@ Figures from `signoff run signoff/preamp.toml at commit b5f7521, 2026-12-20`, si
 | hp_g0_mismatch | min 20 max 80 | 37.47 to 44.11 |  |  |  | Hz |
 | hp_g3p5_mismatch | min 20 max 80 | 37.72 to 42.43 |  |  |  | Hz |
 | hp_g6_mismatch | min 20 max 80 | 37.06 to 42.9 |  |  |  | Hz |
-| hp_g15p6_mismatch | min 20 max 80 | 34.6 to 45.04 |  |  |  | Hz |
+| hp_g15p6_mismatch | min 20 max 80 | 34.6 to 45.03 |  |  |  | Hz |
 | bw_g15p6 | min 200000 | 446.8 | 434.7 | 343.2 | 453.6 | kHz |
 | power | max 200 | 88.1 |  |  |  | uW |
 | thd100_baseline | printed (stretch) | -21.05 |  |  |  | dB |
+| model_thd100 | max 3 | 0.09445 | 0.07495 | 0.888 | 0.126 | dB |
 | function_typ | max 0.5 | 0.03063 |  |  |  | dB |
 | function | max 0.5 | 0.03063 | 0.03265 | 0.02805 | 0.02107 | dB |
 | output_cm | min 0.4 max 0.5 | 0.439 | 0.4172 | 0.4171 | 0.4826 | V |
-| stability_diff | max 10 | 0.5862 | 0.5135 | 0.4189 | 0.7018 | % |
-| stability_cm | max 10 | 0.05131 to 0.2595 | 0.04498 to 0.2544 | 0.5295 to 0.7189 | 0.1169 to 0.2576 | % |
-| startup | max 0.1 | 0.004665 | 0.0001035 | 9.328e-05 | 0.01958 | s |
+| stability_diff | max 10 | 0.5863 | 0.5135 | 0.4189 | 0.702 | % |
+| stability_cm | max 10 | 0.05149 to 0.2591 | 0.04494 to 0.2557 | 0.5295 to 0.719 | 0.117 to 0.2586 | % |
+| startup | max 0.1 | 0.004665 | 0.0001035 | 9.327e-05 | 0.01958 | s |
 | prtrack_loop | max 10 | 2.341 | 1.832 | 1.941 | 4.991 | % |
 | prtrack_saturation | min 4 | 7.507 to 7.822 | 4.374 to 6.318 | 4.985 to 6.582 | 4.602 to 4.643 | UT |
 | ota_gain | min 64 | 68.52 | 69.16 | 66.16 | 66.73 | dB |
-| booster_pm | min 45 | 56.86 to 57.47 | 56.92 to 57.54 | 58.04 to 58.66 | 57.54 to 58.16 | deg |
+| booster_pm | min 45 | 56.85 to 57.47 | 56.92 to 57.53 | 58.04 to 58.66 | 57.54 to 58.15 | deg |
 | output_cm_rest | min 0.4 max 0.5 | 0.4365 to 0.441 |  |  |  | V |
+| model_thd100_db | printed (stretch) | -79.92 | -76.87 | -91.3 | -83.85 | dB |
+| model_sndr_peak | printed (stretch) | 61.42 to 61.88 | 61.29 to 61.88 | 61.64 to 61.89 | 61.52 to 61.88 | dB |
+| model_dynamic_range | printed (stretch) | 62.18 to 62.39 | 62.19 to 62.39 | 62.11 to 62.39 | 62.1 to 62.39 | dB |
 
 The corners, from `signoff/corners.toml`:
 
@@ -116,7 +120,7 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Row model_thd100 (the model against the transistors) has no figure yet, because the model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, its planted circuit fault and the datasheet's tables and plots. The datasheet itself is `doc/datasheet.rst`. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz.
+Every row that gates holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Row model_thd100 puts the model's THD at 100 Hz within 0.89 dB of the transistors' at slow_hot and within 0.13 dB at the other corners. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic or extracted), the plots and the known limits.
 
 ## Planted faults
 
@@ -140,7 +144,7 @@ make curves   # THD against output level at typ for the datasheet, into doc/thd_
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The whole run of `.ci/run` at commit 7c96781 took 21 minutes on 8 cores and 128 CPU minutes. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` at commit 7c96781 took 21 minutes on 8 cores and 128 CPU minutes. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

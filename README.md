@@ -144,7 +144,7 @@ make curves   # THD against output level at typ for the datasheet, into doc/thd_
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` at commit 7c96781 took 21 minutes on 8 cores and 128 CPU minutes. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit aebc690 took 22 min 34 s on 8 cores and 151 CPU minutes (user time). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

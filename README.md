@@ -133,7 +133,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |
 | `c_legs_off.patch` (`signoff/prtrack.toml`) | the group C tuning legs left off while the cap bank still switches group C in | lvs |
 
-The joined boosters also move the model, whose OTA gain comes from its own OTA run. The `model` bench at typ on the tree of commit 73e6ff1 with the patch applied read `ota_a0_db` 50.3 dB and `ota_unity_hz` 1.22 MHz, against 72.0 dB and 1.50 MHz without it.
+The joined boosters also move the model, whose OTA gain comes from its own OTA run. The `model` bench at typ on the tree of commit 73e6ff1 with the patch applied read `ota_a0_db` 50.3 dB and `ota_unity_hz` 1.22 MHz, against 72.0 dB and 1.50 MHz without it in the `signoff run` at commit fcba287.
 
 ## Commands
 

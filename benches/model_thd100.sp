@@ -1,10 +1,11 @@
 model_thd100: the thd100 bench's tracking half, for the model to be held against
-.include thd100_track.inc
+.param freq=100
+.include tone.inc
 
 .control
 ac lin 1 100 100
-let amp_track_new = 0.2 / mag(v(outp) - v(outn))
-alterparam amp_track = $&amp_track_new
+let inv_gain_new = 1 / mag(v(outp) - v(outn))
+alterparam inv_gain = $&inv_gain_new
 reset
 save outp outn
 tran 10u 60m 39.5m 10u

@@ -1,6 +1,6 @@
 thd100_levels: 100 Hz tone at 0 dB gain, output level set by out_vpp
 .param freq=100
-.include thd_levels.inc
+.include tone.inc
 
 .control
 * The tone is sized from this corner's own gain at 100 Hz.

@@ -1,6 +1,6 @@
 thd1k_levels: 1 kHz tone at 0 dB gain, output level set by out_vpp
 .param freq=1k
-.include thd_levels.inc
+.include tone.inc
 
 .control
 * The tone is sized from this corner's own gain at 1 kHz.

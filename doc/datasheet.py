@@ -12,10 +12,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from twill import values  # noqa: E402
 from twill.records import MeasurementError, parse_float, read_record  # noqa: E402
 
 PROGRAM = "doc/datasheet.py"
-VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SNDR_COLUMNS = ["code", "gain_db", "freq_hz", "level_dbfs", "sndr_db"]
 THD_COLUMNS = ["freq_hz", "out_vpp", "thd_db"]
 SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
@@ -70,34 +70,25 @@ def number(text, path, line_number):
 
 
 def read_values(path):
-    lines = read_text(path, "values.csv of a sign-off run").splitlines()
-    table = csv.reader(lines)
-    header = next(table, None)
-    if header != VALUE_COLUMNS:
-        raise DatasheetError(f"{path}: header is {header}, not {','.join(VALUE_COLUMNS)}")
+    try:
+        figures = values.read_values(path)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
 
     rows, corners = {}, []
-    for line_number, fields in enumerate(table, start=2):
-        if len(fields) != len(VALUE_COLUMNS):
-            raise DatasheetError(f"{path}:{line_number}: {len(fields)} fields where the header names 5")
-        name, where, value, unit, netlist = (field.strip() for field in fields)
-        if not name or not where:
-            raise DatasheetError(f"{path}:{line_number}: the row or where field is empty")
-        if netlist not in SOURCES:
-            raise DatasheetError(f"{path}:{line_number}: netlist '{netlist}' is none of {', '.join(SOURCES)}")
-        corner = where.split()[0]
+    for figure in figures:
+        if figure.netlist not in SOURCES:
+            raise DatasheetError(f"{path}:{figure.line}: netlist '{figure.netlist}' is none of {', '.join(SOURCES)}")
+        corner = figure.where.split()[0]
         if corner not in corners:
             corners.append(corner)
 
-        entry = rows.setdefault(name, {"unit": unit, "netlist": netlist, "values": {}, "samples": {}})
-        if (entry["unit"], entry["netlist"]) != (unit, netlist):
-            raise DatasheetError(f"{path}:{line_number}: row {name} changes its unit or netlist")
-        entry["values"].setdefault(corner, []).append(number(value, path, line_number))
-        if "sample" in where.split():
-            entry["samples"].setdefault(corner, set()).add(where)
-
-    if not rows:
-        raise DatasheetError(f"{path}: holds no figures")
+        entry = rows.setdefault(figure.row, {"unit": figure.unit, "netlist": figure.netlist, "values": {}, "samples": {}})
+        if (entry["unit"], entry["netlist"]) != (figure.unit, figure.netlist):
+            raise DatasheetError(f"{path}:{figure.line}: row {figure.row} changes its unit or netlist")
+        entry["values"].setdefault(corner, []).append(figure.value)
+        if "sample" in figure.where.split():
+            entry["samples"].setdefault(corner, set()).add(figure.where)
     return rows, corners
 
 

@@ -1,9 +1,12 @@
 """Writes the results and corners tables of README.md from a sign-off run's values.csv."""
 
-import csv
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from twill import values  # noqa: E402
+from twill.records import MeasurementError  # noqa: E402
 
 START, END = "<!-- results: written by doc/results_table.py -->", "<!-- end of results -->"
 CORNERS_FILE = "signoff/corners.toml"
@@ -11,16 +14,15 @@ KILO_FROM_HZ = 1e4
 
 
 def read_values(path):
+    try:
+        figures = values.read_values(path)
+    except MeasurementError as error:
+        raise SystemExit(f"results_table: error: {error}") from None
     rows = {}
-    with open(path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            if set(record) != {"row", "where", "value", "unit", "netlist"}:
-                raise SystemExit(f"results_table: error: {path} has columns {sorted(record)}")
-            corner = record["where"].split()[0]
-            entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}})
-            entry["values"].setdefault(corner, []).append(float(record["value"]))
-    if not rows:
-        raise SystemExit(f"results_table: error: {path} holds no figures")
+    for figure in figures:
+        corner = figure.where.split()[0]
+        entry = rows.setdefault(figure.row, {"unit": figure.unit, "values": {}})
+        entry["values"].setdefault(corner, []).append(figure.value)
     return rows
 
 

@@ -1,11 +1,12 @@
-import csv
-import math
 import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from twill import values  # noqa: E402
+from twill.records import MeasurementError  # noqa: E402
+
 PROGRAM = "doc/thd_levels.py"
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TONES = {"thd100_levels": 100, "thd1k_levels": 1000}
 LEVEL = re.compile(r"typ out_vpp=(\S+)")
 
@@ -16,30 +17,15 @@ def fail(message):
 
 def read_values(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        fail(f"{path}: no such file (run signoff sim benches/curves.toml first)")
-    except (OSError, UnicodeDecodeError) as error:
-        fail(f"{path}: cannot read ({error})")
-    table = csv.reader(lines)
-    if next(table, None) != COLUMNS:
-        fail(f"{path}: header is not {','.join(COLUMNS)}")
-
+        figures = values.read_values(path)
+    except MeasurementError as error:
+        fail(f"{error} (run make curves)")
     found = {}
-    for line_number, fields in enumerate(table, start=2):
-        if len(fields) != len(COLUMNS):
-            fail(f"{path}:{line_number}: {len(fields)} fields where the header names 5")
-        name, where, value = fields[:3]
-        level = LEVEL.fullmatch(where)
+    for figure in figures:
+        level = LEVEL.fullmatch(figure.where)
         if not level:
-            fail(f"{path}:{line_number}: '{where}' is not 'typ out_vpp=LEVEL'")
-        try:
-            number = float(value)
-        except ValueError:
-            fail(f"{path}:{line_number}: '{value}' is not a number")
-        if not math.isfinite(number):
-            fail(f"{path}:{line_number}: '{value}' is not finite")
-        found[name, level.group(1)] = number
+            fail(f"{path}:{figure.line}: '{figure.where}' is not 'typ out_vpp=LEVEL'")
+        found[figure.row, level.group(1)] = figure.value
     return found
 
 

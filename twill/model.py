@@ -204,14 +204,8 @@ class Curve:
         if np.any(np.diff(x) <= 0):
             raise MeasurementError(f"{label}: sweep does not rise strictly")
 
-        # fitted on [-1, 1], then turned back into powers of x
-        centre = (x[0] + x[-1]) / 2
-        half = (x[-1] - x[0]) / 2
-        scaled = np.polynomial.polynomial.polyfit((x - centre) / half, y, degree)
-        coefficients = np.zeros(degree + 1)
-        for order, value in enumerate(scaled):
-            term = np.polynomial.polynomial.polypow([-centre / half, 1 / half], order) * value
-            coefficients[:len(term)] += term
+        # fitted on [-1, 1] for conditioning, then turned back into powers of x
+        coefficients = np.polynomial.Polynomial.fit(x, y, degree).convert().coef
         curve = cls(x[0], x[-1], coefficients)
 
         residual = np.sqrt(np.mean((curve.value(x) - y) ** 2))

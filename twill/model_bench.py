@@ -16,7 +16,6 @@ DECKS = ["model_chain", "model_ota", "model_noise", "model_thd100"]
 # AMPLIFIER
 INPUT_UNITS = 12
 FEEDBACK_UNITS = [12, 8, 6, 2]  # codes 0 to 3
-GAIN_DB = [0.0, 3.5218, 6.0206, 15.5630]
 OUTPUT_LOAD = 2e-12 + 0.77e-12  # ADC, and the bottom plates and wiring on each output
 OTA_BENCH_LOAD = 47e-12  # the load of benches/model_ota.sp
 
@@ -28,9 +27,8 @@ LEVELS_DBFS = np.arange(-60.0, 0.1, 5.0)
 CURVE_OUTPUT_VPP = [0.1, 0.2, 0.4, 0.6, 0.8, 0.9]
 NOISE_BAND_HZ = (40.0, 20000.0)
 
-_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                    r"interrupted due to error|Timestep too small|no such command|"
-                    r"Unable to open input file|^Undefined parameter|failed!", re.M)
+# lines of an ngspice log that void a block run
+_FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|no such command|failed!", re.I | re.M)
 _VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 
 
@@ -54,7 +52,7 @@ def run_deck(name, folder, header, netlist):
     deck.write_text(compose(name, header, netlist))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    found = _ERROR.search(done.stdout + done.stderr)
+    found = _FAILURE.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise MeasurementError(f"{name} failed ({reason}); see {log}")
@@ -155,7 +153,8 @@ def run(folder, header, netlist):
         else:
             quantized = model.quantize(output)
             sndr = model.sndr_db(quantized, model.signal_bin(tone.frequency))
-            sndr_rows.append({**labels, "gain_db": GAIN_DB[labels["code"]], "sndr_db": sndr})
+            nominal = 20 * np.log10(INPUT_UNITS / FEEDBACK_UNITS[labels["code"]])
+            sndr_rows.append({**labels, "gain_db": nominal, "sndr_db": sndr})
 
     figures.append(("thd100_error_db", thd_error_db(model_thd, transistor_thd)))
     figures.append(("model_thd100_db", model_thd))

@@ -1,4 +1,5 @@
-* Tone at code 0 sized for out_vpp differential at the output; the including deck sets freq
+* Tone of freq into the tracking preamplifier at code 0, out_vpp differential at the output once the
+* including deck has set inv_gain to the inverse of the gain at freq
 .include ../circuits/preamp.spice
 
 .param vin_cm={0.5*vdd} out_vpp=0.8 inv_gain=1

@@ -9,7 +9,7 @@ LAYOUTS := ota cmfb prtrack pr_baseline
 JOBS ?= 2
 RUN ?=
 
-.PHONY: all setup layout extracted pictures typ curves datasheet test check clean
+.PHONY: all setup layout extracted pictures typ curves wait datasheet test check clean
 
 all: typ
 
@@ -50,6 +50,11 @@ curves: setup extracted
 	signoff sim benches/curves.toml thd100_levels thd1k_levels --corner typ --samples 0 -j $(JOBS) --out build/curves
 	$(PYTHON) doc/thd_levels.py build/curves/spec/values.csv doc/thd_levels.csv \
 		"signoff sim benches/curves.toml at commit $$(git describe --always --dirty)"
+
+# Wait after a code change in direct mode, at slow_hot. Its configuration stays out of
+# signoff/, so CI never runs it.
+wait: setup extracted
+	signoff sim benches/direct.toml direct_wait --corner slow_hot --out build/wait
 
 # Tables and plots from the last signoff run of every configuration. RUN names that run in print.
 datasheet: setup

@@ -10,7 +10,7 @@ ibias vdd ibias 5u
 * microphone's 1 kOhm legs are lumped, and the chains are left out: at MHz they are open.
 xota sumn sump outp outn cmfb ibias vdd 0 boostp boostn cascp cascn ota
 xcmfb outp outn cmfb ibias vdd 0 cmfb
-xbank outp outn sump sumn lo lo g0b g1b vdd 0 capbank
+xbank outp outn sump sumn lo lo g0b g1b g0b 0 g1b 0 vdd 0 capbank
 cinp sump srcn 90p
 cinn sumn srcp 90p
 rsrcp srcp mid 1k

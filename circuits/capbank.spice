@@ -1,4 +1,46 @@
-.subckt capbank outp outn sump sumn g0 g1 g0b g1b vdd vss
+* Break-before-make driver. hi follows in and lo its inverse, and each arm's NOR waits for the
+* other arm's last stage, so a switch closes only after its partner has opened.
+.subckt nonoverlap in hi hi_n lo lo_n vdd vss
+
+* INPUT
+xinn in_n in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinp in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* HIGH ARM
+xhnora high in_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhnorb high lo vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhnorc highm in_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xhnord high lo highm vdd sg13_lv_pmos w=2u l=0.13u
+xhd1n highd1 high vss vss sg13_lv_nmos w=0.5u l=10u   ; long stages set the gap
+xhd1p highd1 high vdd vdd sg13_lv_pmos w=1u l=10u
+xhd2n highd2 highd1 vss vss sg13_lv_nmos w=0.5u l=10u
+xhd2p highd2 highd1 vdd vdd sg13_lv_pmos w=1u l=10u
+xhd3n highd3 highd2 vss vss sg13_lv_nmos w=0.5u l=10u   ; load of the second stage
+xhd3p highd3 highd2 vdd vdd sg13_lv_pmos w=1u l=10u
+xhbn hi_n highd2 vss vss sg13_lv_nmos w=1u l=0.13u
+xhbp hi_n highd2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xhon hi hi_n vss vss sg13_lv_nmos w=2u l=0.13u
+xhop hi hi_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* LOW ARM
+xlnora low in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlnorb low hi vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlnorc lowm in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlnord low hi lowm vdd sg13_lv_pmos w=2u l=0.13u
+xld1n lowd1 low vss vss sg13_lv_nmos w=0.5u l=10u
+xld1p lowd1 low vdd vdd sg13_lv_pmos w=1u l=10u
+xld2n lowd2 lowd1 vss vss sg13_lv_nmos w=0.5u l=10u
+xld2p lowd2 lowd1 vdd vdd sg13_lv_pmos w=1u l=10u
+xld3n lowd3 lowd2 vss vss sg13_lv_nmos w=0.5u l=10u
+xld3p lowd3 lowd2 vdd vdd sg13_lv_pmos w=1u l=10u
+xlbn lo_n lowd2 vss vss sg13_lv_nmos w=1u l=0.13u
+xlbp lo_n lowd2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlon lo lo_n vss vss sg13_lv_nmos w=2u l=0.13u
+xlop lo lo_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+.ends nonoverlap
+
+.subckt capbank outp outn sump sumn g0 g1 g0b g1b topb crossb topc crossc vdd vss
 
 * GAIN DECODE
 xpd0 g0 vdd vss vss sg13_lv_nmos w=0.15u l=150u   ; weak pull-down, about 0.1 uA
@@ -10,54 +52,94 @@ xinv1p g1b g1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwg0b g0b vss cparasitic c=20f
 xwg1b g1b vss cparasitic c=20f
 
+* SWITCH DRIVERS
+* The gate lines run along the switch rows, away from the summing-node straps. Only the
+* S_top gates are unavoidably next to a summing node.
+xdtopb topb stopb stopb_n sshortb sshortb_n vdd vss nonoverlap
+xdcrossb crossb scrossb scrossb_n soutb soutb_n vdd vss nonoverlap
+xdtopc topc stopc stopc_n sshortc sshortc_n vdd vss nonoverlap
+xdcrossc crossc scrossc scrossc_n soutc soutc_n vdd vss nonoverlap
+xwstopb stopb vss cparasitic c=30f   ; gate lines to both sides
+xwsshortb sshortb vss cparasitic c=30f
+xwscrossb scrossb vss cparasitic c=15f   ; one switch, between the sides
+xwscrossbn scrossb_n vss cparasitic c=15f
+xwsoutb soutb vss cparasitic c=30f
+xwsoutbn soutb_n vss cparasitic c=30f
+xwstopc stopc vss cparasitic c=30f
+xwsshortc sshortc vss cparasitic c=30f
+xwscrossc scrossc vss cparasitic c=15f
+xwscrosscn scrossc_n vss cparasitic c=15f
+xwsoutc soutc vss cparasitic c=30f
+xwsoutcn soutc_n vss cparasitic c=30f
+
 * FEEDBACK GROUPS, OUTP SIDE
-* Switches are NMOS only. A PMOS half would put its n-well junction and gate leakage
-* on the summing node, whose shot noise dominated the input noise at fast_hot.
-xcfap1 topap outp cap_cmim w=70.65u l=70.65u   ; unit Cu = 7.5 pF, top plate on the switch
-xcfap2 topap outp cap_cmim w=70.65u l=70.65u
-xsapn topap vdd sump vss sg13_lv_nmos w=3.33u l=0.13u   ; A always closed, for equal parasitics
-xwtap topap vss cparasitic c=30f   ; top plates, 15 fF a unit
-xcfbp1 topbp outp cap_cmim w=70.65u l=70.65u
-xcfbp2 topbp outp cap_cmim w=70.65u l=70.65u
-xcfbp3 topbp outp cap_cmim w=70.65u l=70.65u
-xcfbp4 topbp outp cap_cmim w=70.65u l=70.65u
-xsbpn topbp g0b sump vss sg13_lv_nmos w=6.67u l=0.13u
-xkbp topbp g0 outp vss sg13_lv_nmos w=0.15u l=10u   ; parks the open group on its output, long for low leakage
-xwtbp topbp vss cparasitic c=60f
-xcfcp1 topcp outp cap_cmim w=70.65u l=70.65u
-xcfcp2 topcp outp cap_cmim w=70.65u l=70.65u
-xcfcp3 topcp outp cap_cmim w=70.65u l=70.65u
-xcfcp4 topcp outp cap_cmim w=70.65u l=70.65u
-xcfcp5 topcp outp cap_cmim w=70.65u l=70.65u
-xcfcp6 topcp outp cap_cmim w=70.65u l=70.65u
-xscpn topcp g1b sump vss sg13_lv_nmos w=10u l=0.13u   ; 346 ohm at ss 0 C, width follows the group
-xkcp topcp g1 outp vss sg13_lv_nmos w=0.15u l=10u
-xwtcp topcp vss cparasitic c=90f
-xwbp outp vss cparasitic c=720f   ; bottom plates, 60 fF a unit
-xwsp sump vss cparasitic c=30f
+* S_top and S_short are NMOS only, so no n-well junction or PMOS gate leaks onto the summing
+* node. The transmission gates sit on the bottom plates, which swing with the output.
+xcfap1 sump outp cap_cmim w=70.65u l=70.65u   ; unit Cu = 7.5 pF, group A wired without a switch
+xcfap2 sump outp cap_cmim w=70.65u l=70.65u
+xcfbp1 topbp botbp cap_cmim w=70.65u l=70.65u
+xcfbp2 topbp botbp cap_cmim w=70.65u l=70.65u
+xcfbp3 topbp botbp cap_cmim w=70.65u l=70.65u
+xcfbp4 topbp botbp cap_cmim w=70.65u l=70.65u
+xtopbp topbp stopb sump vss sg13_lv_nmos w=13.33u l=0.13u   ; S_top, width follows the group
+xshortbp botbp sshortb topbp vss sg13_lv_nmos w=0.5u l=2u   ; S_short, parks within a few us
+xoutbpn botbp soutb outp vss sg13_lv_nmos w=13.33u l=0.13u   ; S_out, with S_top under 520 ohm at ss 0 C
+xoutbpp botbp soutb_n outp vdd sg13_lv_pmos w=26.67u l=0.13u
+xcfcp1 topcp botcp cap_cmim w=70.65u l=70.65u
+xcfcp2 topcp botcp cap_cmim w=70.65u l=70.65u
+xcfcp3 topcp botcp cap_cmim w=70.65u l=70.65u
+xcfcp4 topcp botcp cap_cmim w=70.65u l=70.65u
+xcfcp5 topcp botcp cap_cmim w=70.65u l=70.65u
+xcfcp6 topcp botcp cap_cmim w=70.65u l=70.65u
+xtopcp topcp stopc sump vss sg13_lv_nmos w=20u l=0.13u   ; twice the first design's 10 um
+xshortcp botcp sshortc topcp vss sg13_lv_nmos w=0.5u l=2u
+xoutcpn botcp soutc outp vss sg13_lv_nmos w=20u l=0.13u   ; S_out, with S_top under 350 ohm at ss 0 C
+xoutcpp botcp soutc_n outp vdd sg13_lv_pmos w=40u l=0.13u
+
+* Each top plate's strap runs over its own units, which shield it from the substrate, so its
+* load is the run to S_top and S_short. With S_top's drain junction and gate overlap (about
+* 13 fF for B and 20 fF for C) a parked top plate stays under 80 fF to anything but its output.
+xwsp sump vss cparasitic c=60f   ; group A top plates and the straps to S_top
+xwtbp topbp vss cparasitic c=25f
+xwtcp topcp vss cparasitic c=30f
+xwbap outp vss cparasitic c=120f   ; bottom plates, 60 fF a unit
+xwbbp botbp vss cparasitic c=240f
+xwbcp botcp vss cparasitic c=360f
 
 * FEEDBACK GROUPS, OUTN SIDE
-xcfan1 topan outn cap_cmim w=70.65u l=70.65u
-xcfan2 topan outn cap_cmim w=70.65u l=70.65u
-xsann topan vdd sumn vss sg13_lv_nmos w=3.33u l=0.13u
-xwtan topan vss cparasitic c=30f
-xcfbn1 topbn outn cap_cmim w=70.65u l=70.65u
-xcfbn2 topbn outn cap_cmim w=70.65u l=70.65u
-xcfbn3 topbn outn cap_cmim w=70.65u l=70.65u
-xcfbn4 topbn outn cap_cmim w=70.65u l=70.65u
-xsbnn topbn g0b sumn vss sg13_lv_nmos w=6.67u l=0.13u
-xkbn topbn g0 outn vss sg13_lv_nmos w=0.15u l=10u
-xwtbn topbn vss cparasitic c=60f
-xcfcn1 topcn outn cap_cmim w=70.65u l=70.65u
-xcfcn2 topcn outn cap_cmim w=70.65u l=70.65u
-xcfcn3 topcn outn cap_cmim w=70.65u l=70.65u
-xcfcn4 topcn outn cap_cmim w=70.65u l=70.65u
-xcfcn5 topcn outn cap_cmim w=70.65u l=70.65u
-xcfcn6 topcn outn cap_cmim w=70.65u l=70.65u
-xscnn topcn g1b sumn vss sg13_lv_nmos w=10u l=0.13u
-xkcn topcn g1 outn vss sg13_lv_nmos w=0.15u l=10u
-xwtcn topcn vss cparasitic c=90f
-xwbn outn vss cparasitic c=720f   ; bottom plates, 60 fF a unit
-xwsn sumn vss cparasitic c=30f
+xcfan1 sumn outn cap_cmim w=70.65u l=70.65u
+xcfan2 sumn outn cap_cmim w=70.65u l=70.65u
+xcfbn1 topbn botbn cap_cmim w=70.65u l=70.65u
+xcfbn2 topbn botbn cap_cmim w=70.65u l=70.65u
+xcfbn3 topbn botbn cap_cmim w=70.65u l=70.65u
+xcfbn4 topbn botbn cap_cmim w=70.65u l=70.65u
+xtopbn topbn stopb sumn vss sg13_lv_nmos w=13.33u l=0.13u
+xshortbn botbn sshortb topbn vss sg13_lv_nmos w=0.5u l=2u
+xoutbnn botbn soutb outn vss sg13_lv_nmos w=13.33u l=0.13u
+xoutbnp botbn soutb_n outn vdd sg13_lv_pmos w=26.67u l=0.13u
+xcfcn1 topcn botcn cap_cmim w=70.65u l=70.65u
+xcfcn2 topcn botcn cap_cmim w=70.65u l=70.65u
+xcfcn3 topcn botcn cap_cmim w=70.65u l=70.65u
+xcfcn4 topcn botcn cap_cmim w=70.65u l=70.65u
+xcfcn5 topcn botcn cap_cmim w=70.65u l=70.65u
+xcfcn6 topcn botcn cap_cmim w=70.65u l=70.65u
+xtopcn topcn stopc sumn vss sg13_lv_nmos w=20u l=0.13u
+xshortcn botcn sshortc topcn vss sg13_lv_nmos w=0.5u l=2u
+xoutcnn botcn soutc outn vss sg13_lv_nmos w=20u l=0.13u
+xoutcnp botcn soutc_n outn vdd sg13_lv_pmos w=40u l=0.13u
+xwsn sumn vss cparasitic c=60f
+xwtbn topbn vss cparasitic c=25f
+xwtcn topcn vss cparasitic c=30f
+xwban outn vss cparasitic c=120f
+xwbbn botbn vss cparasitic c=240f
+xwbcn botcn vss cparasitic c=360f
+
+* CROSS SWITCHES
+* The charge of a leaving group passes through these within about 100 ns, against half the
+* group's capacitance.
+xcrossbn botbp scrossb botbn vss sg13_lv_nmos w=4u l=0.13u
+xcrossbp botbp scrossb_n botbn vdd sg13_lv_pmos w=8u l=0.13u
+xcrosscn botcp scrossc botcn vss sg13_lv_nmos w=6u l=0.13u
+xcrosscp botcp scrossc_n botcn vdd sg13_lv_pmos w=12u l=0.13u
 
 .ends capbank

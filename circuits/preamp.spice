@@ -43,7 +43,7 @@ xwoutn outn vss cparasitic c=50f
 
 * AMPLIFIER
 xcore sumn sump outp outn ibias vdd vss core   ; INP reaches sumn, so OUTP follows INP
-xbank outp outn sump sumn g0 g1 g0b g1b vdd vss capbank
+xbank outp outn sump sumn g0 g1 g0b g1b g0b vss g1b vss vdd vss capbank   ; direct mode
 .ends amplifier
 
 .subckt preamp inp inn outp outn g0 g1 ibias itune vdd vss

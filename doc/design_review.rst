@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before any circuit was drawn, by reviewers who saw only the
 specification and the plan. The first review gave findings R1 to R12, whose fixes are in the
 architecture. The second gave S1 to S3. The built schematic was then reviewed by running the
-benches at the crossings of the specification's ranges and under mismatch, which gave T1 to T5. Each row names the failing case, its severity, the fix
+benches at the crossings of the specification's ranges and under mismatch, which gave T1 to T5.
+The plan of the glitch-free gain change was reviewed by hand (U1 to U4), and the drawn core was
+run at limits and mode changes (V1 to V6). Each row names the failing case, its severity, the fix
 we took and the bench or row that covers it. "Row" means a row of the specification's limits
 judged by ``signoff run`` at every corner unless the row names fewer.
 
@@ -165,4 +167,76 @@ judged by ``signoff run`` at every corner unless the row names fewer.
        device joined again (``layout/fingers.py``), so the drawn core costs about what the
        schematic did.
      - The user time of ``.ci/run``.
-
+   * - U1
+     - Shorting a leaving capacitor adds its bottom plate's charge to the summing node, which
+       cancels the top plate's, so the output keeps its old value and the click stays (170 to
+       424 LSB). A change from code 1 to 2 with G1 ahead of G0 passes through code 3 and asks
+       for 1.35 V differential.
+     - the click stays, clipping on the way
+     - Both bottom plates of a leaving group are lifted off their outputs and joined through
+       S_cross, so the differential charge passes into the summing nodes. Joins run before
+       leaves. The switches and their break-before-make drivers are in ``capbank``; the
+       sequencer that steps them is not built yet.
+     - Row bbm_gap (bench ``capbank_bbm``) for the drivers. The sequence and its change from
+       code 1 to 2 with skewed pins wait for gainseq and gain_step (``signoff/pending``).
+   * - U2
+     - A join from code 3 at fast_hot connects a parked group across the 52 mV between summing
+       node and output, which steps the output common mode by 31 to 41 mV.
+     - breaks a 20 mV budget
+     - The budget is 50 mV, back within 5 mV in 25 us.
+     - The common-mode step printed by gain_step, not built yet (``signoff/pending``).
+   * - U3
+     - The plan's unit current of 1.56 nA belongs to Cu = 2.5 pF and gives a 13 Hz corner with
+       the built 7.5 pF.
+     - wrong bias for a bench that follows the plan
+     - The plan states the built 4.7 nA a unit leg.
+     - Rows hp_* at every corner and with mismatch.
+   * - U4
+     - A ring of full dummy units around the 48-unit array adds 0.16 mm2.
+     - area
+     - A narrow strip of dummy cap_cmim around the array.
+     - The cap bank's drawn area, once it is drawn in a later stage.
+   * - V1
+     - Code 0 to 3 at the output's peak (1 kHz, slow_cold) leaves -330 mV and stays above 1 LSB
+       for 28.1 ms, longer than the 25 ms wait the documents promised.
+     - breaks the documented wait
+     - The documents give the wait measured in direct mode at slow_hot, the corner with the
+       lowest high-pass corner. The glitch-free change that removes the step waits for the
+       sequencer.
+     - Bench ``direct_wait`` (``make wait``) at slow_hot, printed in the README and the
+       datasheet. gain_step is pending.
+   * - V2
+     - A tuning-leg change from code 3 to 0 moves vbp within a few us while each pair's sink line
+       n follows tens of us later, so every replica loop drives its gates about 0.3 V past their
+       new level and the chains conduct hard (67 LSB after a join).
+     - a join that charge balance makes clean still clicks
+     - No fix yet. Three attempts at faster sink lines broke the chain's DC law or kept a 300 mV
+       overshoot (see the failure notes). A re-bias booster on each pair's sink line, or a chain
+       whose resistance changes without moving its bias, is the next step.
+     - Row prtrack_legs (bench ``prtrack_legs``, at most 6.6 fC a side) at every corner, which
+       fails and stands in ``signoff/pending``. Row prtrack_legs_overshoot prints the gate
+       overshoot.
+   * - V3
+     - Bench ``function`` changes codes at whole periods of its tone, where the output is near
+       zero, so no row sees V1.
+     - hides V1
+     - Codes are to change at the tone's peak in sequenced mode.
+     - Waits for the sequencer (``signoff/pending``, item function-sequenced). Bench
+       ``direct_wait`` changes at the peak in direct mode.
+   * - V4
+     - The OTA gives 7.3 to 8.0 uV of the input noise against its 4.5 uV budget, the thinnest
+       margin of all rows.
+     - noise margin
+     - None in this stage. Group A's switch is gone (V6).
+     - Rows noise_g15p6 and noise_stretch at every corner.
+   * - V5
+     - The IP takes about 0.48 mm2 against the plan's 0.12.
+     - plan wrong
+     - The plan states 0.5 mm2.
+     - The area figure of each drawn block's lvs check (``signoff/ota.toml`` and the others).
+   * - V6
+     - The always-closed group A switch tunnels 1.6 uV of the 9.1 uV input noise into the summing
+       node at fast_hot, 15.6 dB.
+     - noise
+     - Group A is wired to the summing node with no switch.
+     - Row noise_g15p6 at every corner.

@@ -455,3 +455,54 @@ Model noise and the time step
 - **Fix:** the noise is band-limited to the ADC's Nyquist frequency. The same SNDR reads 6.03 dB
   and 6.02 dB at 2 and 4 steps a sample. Noise that a real sampler would fold in from above
   20 kHz is left out of the model.
+
+Tuning-leg change
+-----------------
+
+- **Failed:** bench ``prtrack_legs`` switches the legs between codes 0 and 3 with both chains
+  held at the ADC's full-scale peak (0.225 V a side). On the extracted ``prtrack`` it gives
+  71,300 fC (slow_hot) to 105,800 fC (fast_hot) of excess charge a side against an instant
+  change of R, and the probed pair gates overshoot their new level by 654 to 697 mV. The
+  project's row prtrack_legs allows 6.6 fC, 1 LSB at code 3.
+- **Cause:** the PMOS sources xsx and xsz of every pair follow vbp, while the NMOS sinks xsy and
+  xsg follow the pair's own n line, whose 150 and 300 um long devices hold 3.7 to 4.9 pF at a few
+  nA. From the operating points at slow_cold the n line settles with 14.5 us (code 0) to 36 us
+  (code 3) and vbp with 2.5 to 6.8 us, against the 1.6 us that a late leg can afford. The replica
+  loop stays regulated only while sources and sinks are within a ratio of about 1/3 to 5/3 of
+  each other, and a leg change asks for 6 or 1/6, so y leaves the middle node and drags every
+  gate with it.
+- **Attempts,** each on the schematic with the same bench:
+
+  1. A faster sense diode and a stronger distribution: 4 Iu more into n, xnf 0.9u/30u, xsy
+     0.45u/37.5u, xsg 0.45u/150u, legs and xp0 four times wider. 235 fC at typ and 231 fC at
+     slow_cold, still 343 mV of overshoot. The short sinks broke the DC law: ``prtrack_dc``
+     at typ read a tanh error of 9.4 to 11.0 % against 2.9 % and R of 48.9 and 420 MOhm
+     against 44.0 and 273 MOhm at codes 0 and 3.
+  2. Equal 0.45u/37.5u sink units with 3 Iu more into n, xsz 6u/6u and xsg at 2 Iu: 174 fC at
+     typ and 185 fC at slow_cold, 314 mV of overshoot. The two chains then differed by 46 %
+     at DC and the tanh error rose to 13 to 15 %.
+  3. The long devices kept, 4 Iu more into n through xnf in ten 0.45u/150u fingers: 41,600 fC
+     at slow_cold, 613 mV of overshoot. The n line is only about 2.8 times faster.
+
+  Even with the fast references of attempts 1 and 2 the gates overshoot by 300 mV, because g
+  drags the middle node through the element gate capacitance until the nA element currents pull
+  it back. The settled bias also differs between the codes by 56 mV on the gates, which moves an
+  estimated 9 fC a side onto the chain nodes with the same sign on both sides (an estimate from
+  operating-point capacitances, not a simulation).
+- **Fix:** none in this stage. A clean change needs either a re-bias booster on each pair's n
+  line that sources and sinks tens of nA during a change, or a chain whose resistance changes
+  without moving its bias lines. The row stays in ``signoff/pending`` with the figures above.
+
+Output switch near the top of the swing
+---------------------------------------
+
+- **Failed:** the transmission gate S_out of groups B and C (20u NMOS and 40u PMOS for C) measured
+  about 1.2 kOhm at 0.6 V and 4.3 kOhm at 0.65 V at slow_cold, against the 350 ohm that S_top
+  and S_out of group C may take together. At the output common mode it is 114 ohm.
+- **Cause:** at ss and 0 C the PMOS half barely conducts with its source near 0.6 V, and the
+  NMOS half is near its threshold there.
+- **Fix:** none beyond the sizes. A PMOS with its bulk on its source only brought 4.3 kOhm down
+  to 2.9 kOhm, so the bulk stays on VDD. The resistance only rises at the peaks of a full-scale
+  swing, the stability rows hold at typ and slow_cold, and ``thd1k_g0`` at slow_cold reads
+  -90.2 dB against -92.7 dB with the first design's bank (``signoff sim``, extracted core with
+  the schematic cap bank).

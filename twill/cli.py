@@ -106,6 +106,23 @@ def run_settle(arguments):
     report(arguments.name, max(times))
 
 
+def tracking_error(arguments):
+    record = read_record(arguments.file)
+    error = (record.difference(arguments.signal, arguments.minus)
+             - record.difference(arguments.ref, arguments.ref_minus))
+    return record.scale, error
+
+
+def run_wait(arguments):
+    time, error = tracking_error(arguments)
+    report(arguments.name, waveform.tracking_wait(time, error, arguments.band, arguments.start))
+
+
+def run_deviation(arguments):
+    time, error = tracking_error(arguments)
+    report(arguments.name, waveform.worst_deviation(time, error, arguments.start) * arguments.scale)
+
+
 def run_chain(arguments):
     record = read_record(arguments.file)
     voltage = record.difference("v(outp)", "v(vcm)")
@@ -206,6 +223,21 @@ def build_parser():
     settle.add_argument("--band", type=float, required=True)
     settle.add_argument("--from", dest="start", type=float, required=True)
     settle.add_argument("--target", type=number_list, required=True)
+
+    def tracking(name, action, help_text):
+        sub = command(name, action, help_text)
+        sub.add_argument("--signal", required=True)
+        sub.add_argument("--minus")
+        sub.add_argument("--ref", required=True)
+        sub.add_argument("--ref-minus")
+        sub.add_argument("--from", dest="start", type=float, required=True)
+        return sub
+
+    wait = tracking("wait", run_wait, "time after which a signal stays within a band of another")
+    wait.add_argument("--band", type=float, required=True)
+
+    deviation = tracking("deviation", run_deviation, "worst difference from a reference")
+    deviation.add_argument("--scale", type=float, default=1.0)
 
     chain_command = command("chain", run_chain, "pseudo-resistor chain figures from a DC sweep")
     chain_command.add_argument("--pairs", type=int, required=True)

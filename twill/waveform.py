@@ -76,6 +76,22 @@ def worst_overshoot(time, values, steps):
     return max(step_overshoot(time, values, start, end) for start, end in zip(steps, ends))
 
 
+def band_entry(time, deviation, band, start, what):
+    outside = np.nonzero((time >= start) & (np.abs(deviation) > band))[0]
+    if outside.size == 0:
+        return 0.0
+
+    last = outside[-1]
+    edge = band if deviation[last] > 0 else -band
+    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+    inside = time[last] + fraction * (time[last + 1] - time[last])
+    if inside > start + SETTLED_FRACTION * (time[-1] - start):
+        raise MeasurementError(
+            f"{what} as late as {inside:g} s, too close to the end of the record"
+            f" ({time[-1]:g} s) to call it settled")
+    return inside - start
+
+
 def settling_time(time, values, band, start, target, name):
     final = float(values[-1])
     if abs(final - target) > band:
@@ -84,17 +100,20 @@ def settling_time(time, values, band, start, target, name):
             " (the circuit powered up into a wrong state)")
 
     start = clip_edge(start, time, "settling start")
-    deviation = values - final
-    outside = np.nonzero((time >= start) & (np.abs(deviation) > band))[0]
-    if outside.size == 0:
-        return 0.0
+    return band_entry(time, values - final, band, start, f"{name} is still moving")
 
-    last = outside[-1]
-    edge = band if deviation[last] > 0 else -band
-    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
-    settled = time[last] + fraction * (time[last + 1] - time[last])
-    if settled > start + SETTLED_FRACTION * (time[-1] - start):
+
+def tracking_wait(time, error, band, start):
+    if band <= 0:
+        raise MeasurementError(f"band {band:g} V is not positive")
+    start = clip_edge(start, time, "wait start")
+    if abs(error[-1]) > band:
         raise MeasurementError(
-            f"{name} is still moving at {settled:g} s, too close to the end of the record"
-            f" ({time[-1]:g} s) to call it settled")
-    return settled - start
+            f"the error ends at {error[-1]:g} V, outside the band of {band:g} V"
+            " (the record is too short, or the two instances differ for good)")
+    return band_entry(time, error, band, start, "the error leaves the band")
+
+
+def worst_deviation(time, error, start):
+    _, during = window(time, error, start, time[-1])
+    return float(np.max(np.abs(during)))

@@ -158,8 +158,9 @@ comes from:
 
 A range gives the least and greatest of several values at one corner (codes, instances, or
 mismatch samples with their count). The limits of the rows in ``signoff/preamp.limits.toml`` are
-the specification's. Rows prtrack_loop, prtrack_saturation, ota_gain, booster_pm,
-output_cm_rest, cmfb_error and pr_baseline_r are the project's own. A stretch row is printed and
+the specification's. Rows prtrack_loop, prtrack_saturation, prtrack_legs, bbm_gap, ota_gain,
+booster_pm, output_cm_rest, cmfb_error, pr_baseline_r and the printed rows of the model, the
+gate overshoot and the supply rejection are the project's own. A stretch row is printed and
 gates nothing.
 
 .. include:: datasheet_tables.rst
@@ -268,18 +269,28 @@ on the block alone. The pictures are written by ``doc/layout_pictures.py`` (``ma
 
    Baseline pseudo-resistor.
 
-There is no logic block. The gain decode is two inverters and two weak pull-downs inside the cap
-bank, simulated as transistors in every row, so the IP has no RTL, logic bench or OpenROAD flow.
+There is no logic block yet. The gain decode is two inverters and two weak pull-downs inside the
+cap bank, and each switch pair of groups B and C has a break-before-make driver of its own, all
+simulated as transistors in every row. The least gap between the two switches of a pair is row
+bbm_gap.
 
 Known limits
 ------------
 
 Gain change
-   A code change under signal leaves a step at the output, because the summing node shares its
-   charge with the feedback group that joins or leaves. The step decays with the high-pass time
-   constant of about 4 ms, so the system must allow 25 ms after a code change before it uses the
-   output. Bench ``function`` dwells 25 ms at each code and judges the last 5 ms (rows
-   function_typ and function). The size of the step is not a row.
+   The gain pins act at once (direct mode). A feedback group that leaves takes its charge with
+   it, so a code change under signal leaves a step at the output that decays with the high-pass
+   time constant. Bench ``direct_wait`` (``make wait``) changes code 0 to 3 at the positive peak
+   of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, against
+   an instance held at code 3. The error is 181 mV (206 LSB) 200 us after the pin edge and stays
+   within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (``make wait``
+   at commit 3b61c83). A tone at full scale would need about 3.7 ms more, an estimate from that
+   time constant, so the system must allow 35 ms after a code change before it uses the output.
+   Bench ``function`` dwells 25 ms at each code and judges the last 5 ms (rows function_typ and
+   function), and changes codes at whole periods of its tone. The cap bank already holds the
+   switches that pass a leaving group's charge to the groups that stay, but the sequencer that
+   steps them is not built, and a tuning-leg change still overshoots every replica loop (row
+   prtrack_legs, unmet).
 
 Start-up
    Row startup gives the time from power-up at 0 V until both outputs and both summing nodes are
@@ -288,18 +299,19 @@ Start-up
    table of ``signoff/preamp.toml``.
 
 What was not simulated
-   - The cap bank and its gain decode have no layout. They are simulated from the schematic with
-     estimated wire loads.
+   - The cap bank, its switch drivers and its gain decode have no layout. They are simulated
+     from the schematic with estimated wire loads.
    - Noise comes from ``.noise`` alone. ngspice's devices are silent in transient, so the THD and
      function runs are noiseless, and the model takes its noise from the ``.noise`` density.
      ngspice has no periodic noise analysis, and the noise that the ADC's sampling folds into
      the band was not simulated.
    - The IP has no power-on reset, and no power-up other than the common 10 us ramp was run (a
      bias current that arrives late, or a slow supply).
-   - Supply and substrate rejection were not simulated.
+   - Supply rejection was simulated at typ alone, with 5 fixed-seed mismatch samples (rows
+     psrr_217 and psrr_1k). Substrate rejection was not simulated.
    - Mismatch was run with 20 fixed-seed samples for the high-pass corner at every code (typ) and
-     for the output common mode at rest (typ and two crossings). Every other row is at the
-     corners only.
+     for the output common mode at rest (typ and two crossings), and with 5 for the supply
+     rejection. Every other row is at the corners only.
    - The bias currents were held at their nominal values, from ideal testbench sources.
 
 Regenerating

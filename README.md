@@ -12,11 +12,11 @@ The high-pass corner is set by a tracking pseudo-resistor. Each of its 24 balanc
                                |                           |
  INN --||-------------- sump --|--+----- inm        outn --|--+--------- OUTN (2 pF)
                                |  |      cmfb <- cmfb <----+--+  (Rs sense, VCM_REF = 0.366 VDD)
-                               |  +-- capbank: Cf groups A, B, C with NMOS switches --+ OUTP
+                               |  +-- capbank: Cf group A wired, B and C switched -----+ OUTP
                                +----- capbank: the same on the other side ------------+ OUTN
                                |  +-- prtrack: 24 tracking pairs from OUTP to sump
                                +----- prtrack: 24 tracking pairs from OUTN to sumn
- G0, G1 -> capbank decoder (g0b, g1b) -> switches of groups B, C and the legs in prtrack
+ G0, G1 -> capbank decoder (g0b, g1b) -> state bits of groups B, C and the legs in prtrack
  ITUNE  -> prtrack tuning mirror (6 legs of ITUNE/6) -> every pair's replica current
  IBIAS  -> ota and cmfb bias
 ```
@@ -39,7 +39,22 @@ Cu = 7.5 pF (cap_cmim), so Cin is 90 pF per side. OUTP - OUTN follows INP - INN 
 | ITUNE | 0.5 uA sunk from VDD, sets the pseudo-resistors and so the 40 Hz corner |
 | VDD, VSS | 1.14 to 1.32 V supply |
 
-Without ITUNE the chains lose their bias and the summing nodes their DC path. A gain change under signal leaves a step at the output, because the summing node shares its charge with the group that joins or leaves. The step decays with the high-pass time constant (about 4 ms), so we allow 25 ms after a code change before measuring.
+Without ITUNE the chains lose their bias and the summing nodes their DC path.
+
+## Gain change
+
+Group A (2 Cu a side) is wired to the summing node with no switch. Groups B and C each have four switches a side, set by two state bits a group, `top` and `cross`:
+
+| Switch | Between | Device | Active (1, 0) | Parked (0, 0) |
+|---|---|---|---|---|
+| S_top | top plate and summing node | NMOS | on | off |
+| S_out | bottom plate and output | transmission gate | on | on |
+| S_cross | P and N bottom plates, one a group | transmission gate | off | off |
+| S_short | bottom plate and top plate | NMOS, 0.5/2 um | off | on |
+
+A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them. The other two states, (1, 1) and (0, 1), lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for a gain sequencer, which is not built yet.
+
+Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
 
 ## Layout
 
@@ -128,7 +143,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `c_switch_polarity.patch` | group C's switches take the raw G1 pin in place of its decoded inverse | gain_g0 |
+| `c_switch_polarity.patch` | group C's top bit takes the raw G1 pin in place of its decoded inverse | gain_g0 |
+| `bbm_bypassed.patch` | the high arm of the switch driver skips its delay line, so S_top and S_cross close as their partners open | bbm_gap |
 | `boosters_joined.patch` | both boosters of `core` drive one net, so the cascodes lose their boost for a differential signal | ota_gain |
 | `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |
 | `c_legs_off.patch` (`signoff/prtrack.toml`) | the group C tuning legs left off while the cap bank still switches group C in | lvs |
@@ -141,6 +157,7 @@ The joined boosters also move the model, whose OTA gain comes from its own OTA r
 make          # sets up and runs every bench of the specification at the typical corner
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
 make curves   # THD against output level at typ for the datasheet, into doc/thd_levels.csv
+make wait     # the wait after a code change in direct mode, at slow_hot, into build/wait
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 

@@ -9,7 +9,7 @@ LAYOUTS := ota cmfb prtrack pr_baseline
 JOBS ?= 2
 RUN ?=
 
-.PHONY: all setup layout extracted pictures typ curves wait datasheet test check clean
+.PHONY: all setup layout extracted pictures typ curves wait rtl-bench flow datasheet test check clean
 
 all: typ
 
@@ -21,6 +21,8 @@ build/.setup: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@test -x "$(PYTHON_EXE)" || { echo "KLayout's Python is not at $(PYTHON_EXE) (set PYTHON_EXE)"; exit 1; }
+	@for tool in iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the stock OpenROAD flow"; exit 1; }
 	@mkdir -p build && touch $@
 
 # The kit's PCells write modules into TMPDIR, so each script gets a folder of its own.
@@ -50,6 +52,14 @@ curves: setup extracted
 	signoff sim benches/curves.toml thd100_levels thd1k_levels --corner typ --samples 0 -j $(JOBS) --out build/curves
 	$(PYTHON) doc/thd_levels.py build/curves/spec/values.csv doc/thd_levels.csv \
 		"signoff sim benches/curves.toml at commit $$(git describe --always --dirty)"
+
+# Gain sequencer testbenches in Icarus
+rtl-bench:
+	sh tb/run_bench.sh build/rtl-bench
+
+# Gain sequencer through the stock flow, with slack at both corners and the routing DRC count
+flow:
+	sh flow/run.sh
 
 # Wait after a code change in direct mode, at slow_hot. Its configuration stays out of
 # signoff/, so CI never runs it.

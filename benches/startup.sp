@@ -27,7 +27,9 @@ con outn 0 2p
 * The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
 .nodeset v(outp)={0.366*vdd} v(outn)={0.366*vdd} v(xdut.sump)={0.366*vdd} v(xdut.sumn)={0.366*vdd}
 
-.option abstol=1e-13
+* A truncation-error tolerance of 1 in place of 7, because with the switched cap bank the
+* solver stalled on the ibias node at slow_cold, 78 us into the run and well after the ramp.
+.option abstol=1e-13 trtol=1
 
 .control
 * The intended operating point: the same circuit, corner and code, solved at full supply.

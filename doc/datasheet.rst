@@ -269,10 +269,16 @@ on the block alone. The pictures are written by ``doc/layout_pictures.py`` (``ma
 
    Baseline pseudo-resistor.
 
-There is no logic block yet. The gain decode is two inverters and two weak pull-downs inside the
-cap bank, and each switch pair of groups B and C has a break-before-make driver of its own, all
-simulated as transistors in every row. The least gap between the two switches of a pair is row
-bbm_gap.
+The gain decode is two inverters and two weak pull-downs inside the cap bank, and each switch
+pair of groups B and C has a break-before-make driver of its own, all simulated as transistors in
+every row. The least gap between the two switches of a pair is row bbm_gap.
+
+The gain sequencer ``gainseq`` (``rtl/gainseq.sv``) is judged on its own and does not yet drive
+the cap bank. Its Icarus testbenches check it against a reference model over fixed-seed random
+pin, skew and reset sequences (rows gainseq_failures, gainseq_cycles and gainseq_reset), and
+``flow/run.sh`` takes it through the kit's stock OpenROAD flow to a routed block, with the slack
+at the slow and fast Liberty corners under a 5 % derate and CLK at 1 MHz (rows gainseq_setup_slow
+to gainseq_route_drc).
 
 Known limits
 ------------

@@ -175,10 +175,12 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - the click stays, clipping on the way
      - Both bottom plates of a leaving group are lifted off their outputs and joined through
        S_cross, so the differential charge passes into the summing nodes. Joins run before
-       leaves. The switches and their break-before-make drivers are in ``capbank``; the
-       sequencer that steps them is not built yet.
-     - Row bbm_gap (bench ``capbank_bbm``) for the drivers. The sequence and its change from
-       code 1 to 2 with skewed pins wait for gainseq and gain_step (``signoff/pending``).
+       leaves. The switches and their break-before-make drivers are in ``capbank``, and the
+       sequencer ``gainseq`` steps the state bits, but it does not drive the cap bank in the top
+       level yet.
+     - Row bbm_gap (bench ``capbank_bbm``) for the drivers. Row gainseq_failures for the order
+       of the steps and a change from code 1 to 2 with skewed pins, in RTL. The whole circuit's
+       change waits for gain_step (``signoff/pending``).
    * - U2
      - A join from code 3 at fast_hot connects a parked group across the 52 mV between summing
        node and output, which steps the output common mode by 31 to 41 mV.

@@ -506,3 +506,37 @@ Output switch near the top of the swing
   swing, the stability rows hold at typ and slow_cold, and ``thd1k_g0`` at slow_cold reads
   -90.2 dB against -92.7 dB with the first design's bank (``signoff sim``, extracted core with
   the schematic cap bank).
+
+Start-up deck with the switched cap bank
+----------------------------------------
+
+- **Failed:** with the cap bank of the glitch-free change, ``startup`` stopped at slow_cold with
+  "timestep too small" on the ibias node, 77.6 us into the run, while the outputs sat still
+  at 0.425 V (``signoff run`` at commit a53baa7, repeated by ``signoff sim``).
+- **Cause:** the solver's time-step control, not the circuit. The same deck with a 0.5 us
+  step limit ran through that instant with no event on any probed node, and a 10 us limit
+  stalled at the same time point.
+- **Fix:** the deck sets a truncation-error tolerance (trtol) of 1 in place of 7. It then gives
+  103 us at slow_cold, the figure of the first cap bank.
+
+Sequencer reset
+---------------
+
+- **Failed:** with a reset synchroniser of two flip-flops, the reset test of ``gainseq`` counted
+  1344 output bits that were X (``tb/run_bench.sh``).
+- **Cause:** when RSTN rose before the first clock edge, the registered state took over after
+  two edges, while the pin synchronisers that it loads from had only been filled once.
+- **Fix:** three flip-flops in the reset synchroniser, so the pin synchronisers and the held code
+  are filled before the registered state drives the outputs. The test now counts 0.
+
+Sequencer timing constraints
+----------------------------
+
+- **Failed:** the first SDC left the first synchroniser stages untimed (OpenSTA's
+  ``check_setup``), and the slack script stopped on ``set_timing_derate -early 0.95 -late 1.05``
+  (STA-0110, one of -early and -late at a time).
+- **Cause:** a ``set_max_delay -from`` on a port times nothing until the port has an input delay,
+  and this OpenSTA takes the two derates as separate commands.
+- **Fix:** G0, G1 and RSTN get an input delay of 0, a one-period maximum delay and no hold check,
+  and the derate is set in two commands. ``flow/slack.tcl`` fails the run if ``check_setup``
+  reports anything.

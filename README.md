@@ -56,6 +56,24 @@ A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one 
 
 Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
 
+## Gain sequencer
+
+`rtl/gainseq.sv` steps the state bits so that a code change passes a leaving group's charge on instead of losing it. It is built and judged on its own and does not yet drive the cap bank in the top level.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 32.768 kHz nominal, 1 MHz at most |
+| rstn | input | active low; while low the outputs decode the pins at once (direct mode), with or without a clock |
+| g0, g1 | input | gain pins, asynchronous |
+| top_b, cross_b, top_c, cross_c | output | state bits of groups B and C |
+| leg_b, leg_c | output | tuning legs of groups B and C, on while top is high and cross low |
+
+G0 and G1 pass two flip-flops each, and a new code is taken once the synchronised pins have held it for two periods and no change is running. Joining groups step from (0, 0) to (1, 0) in one period. Leaving groups then step through (1, 1), (0, 1) and (0, 0), one period a step, so a change between codes 1 and 2 never passes through code 3. The new gain is reached at the fourth or fifth clock edge after the pin edge. Reset is asserted at once and released through three flip-flops, and while it is held the state registers load the decoded pins, so the release causes no step when the pins are steady.
+
+`tb/gainseq_tb.sv` drives fixed-seed random pin sequences (changes during a running change, skewed pins, pulses shorter than the synchroniser, reset at any time) against a reference model of its own and checks every cycle. `tb/gainseq_reset_tb.sv` counts output bits that are X or Z from power-up on. Both run in Icarus through `tb/run_bench.sh` (`make rtl-bench`), and rows gainseq_failures, gainseq_cycles and gainseq_reset judge them.
+
+`flow/run.sh` (`make flow`) takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`, with both Liberty corners repaired and the clock tree held to the kit's fanout of 8, and then reads the routed design into OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate and CLK at 1 MHz. Rows gainseq_setup_slow, gainseq_hold_slow, gainseq_setup_fast, gainseq_hold_fast and gainseq_route_drc judge its slack and the router's violations.
+
 ## Layout
 
 The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). In the OTA, the CMFB and the baseline the devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The tracking pseudo-resistor is a row of pair columns under its tuning mirror. The matching each block needs is drawn in its script:
@@ -145,6 +163,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 |---|---|---|
 | `c_switch_polarity.patch` | group C's top bit takes the raw G1 pin in place of its decoded inverse | gain_g0 |
 | `bbm_bypassed.patch` | the high arm of the switch driver skips its delay line, so S_top and S_cross close as their partners open | bbm_gap |
+| `leave_before_join.patch` | the sequencer starts a leave before the join of the same change, so codes 1 and 2 pass through code 3 | gainseq_failures |
 | `boosters_joined.patch` | both boosters of `core` drive one net, so the cascodes lose their boost for a differential signal | ota_gain |
 | `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |
 | `c_legs_off.patch` (`signoff/prtrack.toml`) | the group C tuning legs left off while the cap bank still switches group C in | lvs |
@@ -158,10 +177,12 @@ make          # sets up and runs every bench of the specification at the typical
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
 make curves   # THD against output level at typ for the datasheet, into doc/thd_levels.csv
 make wait     # the wait after a code change in direct mode, at slow_hot, into build/wait
+make rtl-bench   # the gain sequencer's Icarus testbenches
+make flow     # the gain sequencer through the stock OpenROAD flow, with its slack and routing figures
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit aebc690 took 22 min 34 s on 8 cores and 151 CPU minutes (user time). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit aebc690 took 22 min 34 s on 8 cores and 151 CPU minutes (user time). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -171,6 +192,7 @@ make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plot
 | `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`) and the finger join of the extraction (`fingers.py`) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling), the dynamic-range model (`model.py`) and its bench (`model_bench.py`) |
+| `rtl/`, `tb/` | the gain sequencer in SystemVerilog and its Icarus testbenches with their runner |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the open items |
 | `tests/` | pytest tests of the measurements, their inputs and the planted faults |
 | `doc/` | datasheet with its tables and plots and their scripts, design review table and design failure notes |

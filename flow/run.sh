@@ -23,6 +23,10 @@ for folder in results logs objects reports; do
   rm -rf "$work/$folder/$design"
 done
 mkdir -p "$work"
+
+# Run from make check, the flags of the calling make reach this make and run the stock flow's
+# steps in parallel, which loses a floorplan target. The flow sets its own threads.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/gainseq/config.mk" finish \
     > "$work/make.log" 2>&1; then
   tail -n 30 "$work/make.log" >&2

@@ -21,6 +21,7 @@ THD_COLUMNS = ["freq_hz", "out_vpp", "thd_db"]
 SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 DRAWN_KEYS = {"layout", "extracted", "parasitics", "netlist"}
 MODEL_BENCH = "model"
+LOGIC_BENCHES = {"gainseq": "RTL", "gainseq_flow": "routed layout"}
 CODES = {0: "0 dB", 1: "3.5 dB", 2: "6 dB", 3: "15.6 dB"}
 TONES = [100.0, 1000.0]
 HP_ROWS = ["hp_g0", "hp_g3p5", "hp_g6", "hp_g15p6"]
@@ -224,8 +225,11 @@ def cell(values, scale, samples):
 
 
 def source(run, spec, entry):
-    if spec.get("figure", "").split(".")[0] == MODEL_BENCH:
+    bench = spec.get("figure", "").split(".")[0]
+    if bench == MODEL_BENCH:
         return "model"
+    if bench in LOGIC_BENCHES and entry:
+        return LOGIC_BENCHES[bench]
     if not entry:
         return "no figure"
     if SOURCES[entry["netlist"]] == "schematic" and run.drawn:

@@ -154,6 +154,8 @@ comes from:
 - **schematic**: every cell of the bench was simulated from its schematic.
 - **model**: the figure comes from bench ``model``, the Python model of the amplifier, whose
   parameters come from block simulations at the same corner.
+- **RTL**: the gain sequencer's SystemVerilog in its Icarus testbenches.
+- **routed layout**: the gain sequencer after the kit's stock OpenROAD flow, timed by OpenSTA.
 - **no figure**: the row gave no value in that run.
 
 A range gives the least and greatest of several values at one corner (codes, instances, or
@@ -189,9 +191,8 @@ equations with fixed-step BDF2 (the Model section of the README gives them). It 
 and 1 kHz at every code. The model was run at the four corners of ``signoff/preamp.toml`` in
 |results-run|:
 
-- The model's THD at 100 Hz lies within 0.13 dB of the transistors' at typ, slow_cold and
-  fast_hot and within 0.89 dB at slow_hot, where both are near -91 dB (row model_thd100, at
-  most 3 dB).
+- The model's THD at 100 Hz lies within 0.31 dB of the transistors' at every corner, the
+  farthest at slow_hot, where both are near -91 dB (row model_thd100, at most 3 dB).
 - Peak SNDR is 61.3 to 61.9 dB over every code, tone and corner, against 61.96 dB for the ideal
   quantizer alone, so the preamplifier's noise and distortion cost at most 0.7 dB at full scale
   (row model_sndr_peak).
@@ -205,6 +206,16 @@ resistance of the cap bank, the output common mode (held by an ideal CMFB) and t
 show a THD floor near -98 dB at every level (``doc/thd_levels.csv``), which the model, whose
 distortion comes from the chains and the OTA's DC transfer alone, does not reproduce. Its
 origin was not looked into.
+
+Supply rejection
+----------------
+
+Bench ``psrr`` puts 10 mV of ripple on VDD at code 3 (15.6 dB) and divides the differential gain
+by the differential output per volt of ripple, at 217 Hz and 1 kHz. A symmetric circuit turns no
+ripple into a differential signal, so the rejection comes from mismatch and is run with 5
+fixed-seed samples at typ. In |results-run| it was 71.6 to 91.8 dB at 217 Hz and 84.6 to
+91.7 dB at 1 kHz (rows psrr_217 and psrr_1k). The gain pins sit on VDD in the bench and the
+bias currents are ideal, so ripple that reaches the IP through IBIAS or ITUNE is not included.
 
 Plots
 -----
@@ -295,8 +306,8 @@ Gain change
    Bench ``function`` dwells 25 ms at each code and judges the last 5 ms (rows function_typ and
    function), and changes codes at whole periods of its tone. The cap bank already holds the
    switches that pass a leaving group's charge to the groups that stay, but the sequencer that
-   steps them is not built, and a tuning-leg change still overshoots every replica loop (row
-   prtrack_legs, unmet).
+   steps them does not drive it in the top level yet, and a tuning-leg change still overshoots
+   every replica loop (row prtrack_legs, unmet).
 
 Start-up
    Row startup gives the time from power-up at 0 V until both outputs and both summing nodes are

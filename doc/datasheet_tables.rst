@@ -1,13 +1,13 @@
 .. Written by doc/datasheet.py (make datasheet). Edits are lost when it runs again.
 
-.. |results-run| replace:: signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. |results-run| replace:: signoff run at commit 959eced (.ci/run on a fresh clone)
 .. |curves-run| replace:: signoff sim benches/curves.toml at commit c07ee8f
-.. |thd100_g0-typ| replace:: -79.83 dB
+.. |thd100_g0-typ| replace:: -79.88 dB
 .. |thd100_baseline-typ| replace:: -21.05 dB
 
-Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
+Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
 
-.. list-table:: ``signoff/preamp.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/preamp.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row
@@ -21,58 +21,58 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - thd100_g0
      - at most -60
      - extracted, schematic capbank
-     - -79.83
-     - -76.79
-     - -90.42
-     - -83.71
+     - -79.88
+     - -77.02
+     - -91
+     - -83.9
      - dB
    * - thd100_stretch
      - at most -70 (stretch)
      - extracted, schematic capbank
-     - -79.83
-     - -76.79
-     - -90.42
-     - -83.71
+     - -79.88
+     - -77.02
+     - -91
+     - -83.9
      - dB
    * - thd1k_g0
      - at most -66
      - extracted, schematic capbank
-     - -95.81
-     - -92.73
-     - -92.76
-     - -100.4
+     - -97.81
+     - -90.22
+     - -91
+     - -101.3
      - dB
    * - thd1k_g15p6
      - at most -66
      - extracted, schematic capbank
-     - -94.92
-     - -91.64
-     - -90.86
-     - -98.33
+     - -95.21
+     - -91.71
+     - -90.96
+     - -89.3
      - dB
    * - noise_g15p6
      - at most 10
      - extracted, schematic capbank
-     - 8.078
-     - 7.869
-     - 9.085
-     - 9.214
+     - 8.063
+     - 7.866
+     - 9.089
+     - 9.087
      - uVrms
    * - noise_stretch
      - at most 6 (stretch)
      - extracted, schematic capbank
-     - 8.078
-     - 7.869
-     - 9.085
-     - 9.214
+     - 8.063
+     - 7.866
+     - 9.089
+     - 9.087
      - uVrms
    * - gain_g0
      - -0.3 to 0.3
      - extracted, schematic capbank
-     - -0.002917
-     - -0.001287
-     - -0.001528
-     - -0.007099
+     - -0.002949
+     - -0.00128
+     - -0.001531
+     - -0.00744
      - dB
    * - gain_g3p5
      - 3.2218 to 3.8218
@@ -80,7 +80,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 3.522
      - 3.524
      - 3.523
-     - 3.518
+     - 3.517
      - dB
    * - gain_g6
      - 5.7206 to 6.3206
@@ -88,7 +88,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 6.025
      - 6.026
      - 6.025
-     - 6.02
+     - 6.019
      - dB
    * - gain_g15p6
      - 15.263 to 15.863
@@ -104,7 +104,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 40.3
      - 36.05
      - 31.14
-     - 46.94
+     - 46.93
      - Hz
    * - hp_g3p5
      - 20 to 80
@@ -112,7 +112,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 40.23
      - 35.8
      - 31.07
-     - 46.78
+     - 46.77
      - Hz
    * - hp_g6
      - 20 to 80
@@ -125,15 +125,15 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - hp_g15p6
      - 20 to 80
      - extracted, schematic capbank
-     - 39.14
+     - 39.15
      - 33.84
      - 29.92
-     - 45.74
+     - 45.78
      - Hz
    * - hp_g0_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 37.47 to 44.11 (20 samples)
+     - 37.07 to 42.29 (20 samples)
      -
      -
      -
@@ -141,7 +141,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - hp_g3p5_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 37.72 to 42.43 (20 samples)
+     - 38.05 to 42.36 (20 samples)
      -
      -
      -
@@ -149,7 +149,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - hp_g6_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 37.06 to 42.9 (20 samples)
+     - 36.66 to 41.46 (20 samples)
      -
      -
      -
@@ -157,7 +157,7 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - hp_g15p6_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 34.6 to 45.03 (20 samples)
+     - 36.24 to 42.28 (20 samples)
      -
      -
      -
@@ -165,15 +165,15 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - bw_g15p6
      - at least 200
      - extracted, schematic capbank
-     - 446.8
-     - 434.7
-     - 343.2
-     - 453.6
+     - 443
+     - 430.3
+     - 339.9
+     - 449.4
      - kHz
    * - power
      - at most 200
      - extracted, schematic capbank
-     - 88.1
+     - 88.15
      -
      -
      -
@@ -189,15 +189,15 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - model_thd100
      - at most 3
      - model
-     - 0.09445
-     - 0.07495
-     - 0.888
-     - 0.126
+     - 0.05193
+     - 0.1498
+     - 0.3035
+     - 0.03637
      - dB
    * - function_typ
      - at most 0.5
      - extracted, schematic capbank
-     - 0.03063
+     - 0.0307
      -
      -
      -
@@ -205,10 +205,10 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - function
      - at most 0.5
      - extracted, schematic capbank
-     - 0.03063
-     - 0.03265
-     - 0.02805
-     - 0.02107
+     - 0.0307
+     - 0.03269
+     - 0.02804
+     - 0.0214
      - dB
    * - output_cm
      - 0.4 to 0.5
@@ -222,25 +222,25 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - at most 10
      - extracted, schematic capbank
      - 0.5863
-     - 0.5135
-     - 0.4189
-     - 0.702
+     - 0.5132
+     - 0.4185
+     - 0.7024
      - \%
    * - stability_cm
      - at most 10
      - extracted, schematic capbank
-     - 0.05149 to 0.2591
-     - 0.04494 to 0.2557
-     - 0.5295 to 0.719
-     - 0.117 to 0.2586
+     - 0.05025 to 0.2588
+     - 0.04367 to 0.2544
+     - 0.5298 to 0.7195
+     - 0.1164 to 0.2576
      - \%
    * - startup
      - at most 100
      - extracted, schematic capbank
-     - 4.665
-     - 0.1035
-     - 0.09327
-     - 19.58
+     - 2.708
+     - 0.1034
+     - 0.09305
+     - 16.11
      - ms
    * - prtrack_loop
      - at most 10
@@ -258,6 +258,94 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 4.985 to 6.582
      - 4.602 to 4.643
      - UT
+   * - prtrack_legs
+     - at most 6.6
+     - extracted
+     - 9.85e+04
+     - 8.143e+04
+     - 7.131e+04
+     - 1.058e+05
+     - fC
+   * - prtrack_legs_overshoot
+     - printed (stretch)
+     - extracted
+     - 688.6
+     - 696.2
+     - 654.1
+     - 694.5
+     - mV
+   * - bbm_gap
+     - at least 5
+     - extracted, schematic capbank
+     - 73.91
+     - 74.43
+     - 93.15
+     - 74.58
+     - ns
+   * - gainseq_failures
+     - at most 0
+     - RTL
+     - 0
+     -
+     -
+     -
+     -
+   * - gainseq_cycles
+     - at least 20000
+     - RTL
+     - 4e+04
+     -
+     -
+     -
+     -
+   * - gainseq_reset
+     - at most 0
+     - RTL
+     - 0
+     -
+     -
+     -
+     -
+   * - gainseq_setup_slow
+     - at least 0
+     - routed layout
+     - 798.3
+     -
+     -
+     -
+     - ns
+   * - gainseq_hold_slow
+     - at least 0
+     - routed layout
+     - 0.3661
+     -
+     -
+     -
+     - ns
+   * - gainseq_setup_fast
+     - at least 0
+     - routed layout
+     - 799.2
+     -
+     -
+     -
+     - ns
+   * - gainseq_hold_fast
+     - at least 0
+     - routed layout
+     - 0.1213
+     -
+     -
+     -
+     - ns
+   * - gainseq_route_drc
+     - at most 0
+     - routed layout
+     - 0
+     -
+     -
+     -
+     -
    * - ota_gain
      - at least 64
      - extracted
@@ -269,10 +357,10 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - booster_pm
      - at least 45
      - extracted, schematic capbank
-     - 56.85 to 57.47
-     - 56.92 to 57.53
-     - 58.04 to 58.66
-     - 57.54 to 58.15
+     - 56.87 to 57.49
+     - 56.94 to 57.56
+     - 58.05 to 58.67
+     - 57.55 to 58.17
      - deg
    * - output_cm_rest
      - 0.4 to 0.5
@@ -282,6 +370,22 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      -
      -
      - V
+   * - psrr_217
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 71.57 to 91.79 (5 samples)
+     -
+     -
+     -
+     - dB
+   * - psrr_1k
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 84.64 to 91.74 (5 samples)
+     -
+     -
+     -
+     - dB
    * - model_thd100_db
      - printed (stretch)
      - model
@@ -293,10 +397,10 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
    * - model_sndr_peak
      - printed (stretch)
      - model
-     - 61.42 to 61.88
+     - 61.43 to 61.88
      - 61.29 to 61.88
      - 61.64 to 61.89
-     - 61.52 to 61.88
+     - 61.53 to 61.88
      - dB
    * - model_dynamic_range
      - printed (stretch)
@@ -304,12 +408,12 @@ Rows of ``signoff/preamp.toml`` from ``build/signoff/preamp/spec/values.csv``. T
      - 62.18 to 62.39
      - 62.19 to 62.39
      - 62.11 to 62.39
-     - 62.1 to 62.39
+     - 62.12 to 62.38
      - dB
 
-Rows of ``signoff/crossed.toml`` from ``build/signoff/crossed/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
+Rows of ``signoff/crossed.toml`` from ``../ci-check/build/signoff/crossed/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
 
-.. list-table:: ``signoff/crossed.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/crossed.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row
@@ -323,10 +427,10 @@ Rows of ``signoff/crossed.toml`` from ``build/signoff/crossed/spec/values.csv``.
    * - noise_g15p6
      - at most 10
      - extracted, schematic capbank
-     - 9.182
-     - 9.346
-     - 7.622
-     - 7.763
+     - 9.178
+     - 9.308
+     - 7.611
+     - 7.757
      - uVrms
    * - prtrack_saturation
      - at least 4
@@ -339,10 +443,10 @@ Rows of ``signoff/crossed.toml`` from ``build/signoff/crossed/spec/values.csv``.
    * - booster_pm
      - at least 45
      - extracted, schematic capbank
-     - 58.01 to 58.64
-     - 57.6 to 58.22
-     - 56.75 to 57.36
-     - 56.89 to 57.5
+     - 58.06 to 58.68
+     - 57.63 to 58.25
+     - 56.77 to 57.37
+     - 56.9 to 57.51
      - deg
    * - output_cm_rest
      - 0.4 to 0.5
@@ -353,9 +457,9 @@ Rows of ``signoff/crossed.toml`` from ``build/signoff/crossed/spec/values.csv``.
      - 0.4804 to 0.4851 (20 samples)
      - V
 
-Rows of ``signoff/ota.toml`` from ``build/signoff/ota/spec/values.csv``. The cell ota was simulated from its extracted layout.
+Rows of ``signoff/ota.toml`` from ``../ci-check/build/signoff/ota/spec/values.csv``. The cell ota was simulated from its extracted layout.
 
-.. list-table:: ``signoff/ota.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/ota.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row
@@ -375,9 +479,9 @@ Rows of ``signoff/ota.toml`` from ``build/signoff/ota/spec/values.csv``. The cel
      - 66.75
      - dB
 
-Rows of ``signoff/cmfb.toml`` from ``build/signoff/cmfb/spec/values.csv``. The cell cmfb was simulated from its extracted layout.
+Rows of ``signoff/cmfb.toml`` from ``../ci-check/build/signoff/cmfb/spec/values.csv``. The cell cmfb was simulated from its extracted layout.
 
-.. list-table:: ``signoff/cmfb.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/cmfb.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row
@@ -397,9 +501,9 @@ Rows of ``signoff/cmfb.toml`` from ``build/signoff/cmfb/spec/values.csv``. The c
      - -0.4218
      - mV
 
-Rows of ``signoff/prtrack.toml`` from ``build/signoff/prtrack/spec/values.csv``. The cell prtrack was simulated from its extracted layout.
+Rows of ``signoff/prtrack.toml`` from ``../ci-check/build/signoff/prtrack/spec/values.csv``. The cell prtrack was simulated from its extracted layout.
 
-.. list-table:: ``signoff/prtrack.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/prtrack.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row
@@ -419,9 +523,9 @@ Rows of ``signoff/prtrack.toml`` from ``build/signoff/prtrack/spec/values.csv``.
      - 4.602 to 4.643
      - UT
 
-Rows of ``signoff/pr_baseline.toml`` from ``build/signoff/pr_baseline/spec/values.csv``. The cell pr_baseline was simulated from its extracted layout.
+Rows of ``signoff/pr_baseline.toml`` from ``../ci-check/build/signoff/pr_baseline/spec/values.csv``. The cell pr_baseline was simulated from its extracted layout.
 
-.. list-table:: ``signoff/pr_baseline.toml``, signoff run at commit fcba287 (.ci/run on a fresh clone)
+.. list-table:: ``signoff/pr_baseline.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
    :header-rows: 1
 
    * - Row

@@ -51,6 +51,8 @@ def test_known_cells():
     assert rows["gain"] == ["at least 64", "extracted", "68.52", "", "dB"]
     assert rows["model_error"] == ["at most 3", "model", "0.84", "1.91", "dB"]
     assert rows["power"] == ["at most 200 (stretch)", "no figure", "", "", "uW"]
+    assert rows["sequence"] == ["at most 0", "RTL", "0", "", ""]
+    assert rows["slack"] == ["at least 0", "routed layout", "798.3", "", "ns"]
 
 
 def test_views_of_the_cells():

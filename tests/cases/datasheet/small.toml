@@ -70,3 +70,14 @@ figure = "power.supply_uw"
 max = 200
 unit = "uW"
 stretch = true
+
+[[spec]]
+name = "sequence"
+figure = "gainseq.failures"
+max = 0
+
+[[spec]]
+name = "slack"
+figure = "gainseq_flow.setup_slack_slow_ns"
+min = 0
+unit = "ns"

@@ -52,7 +52,7 @@ Group A (2 Cu a side) is wired to the summing node with no switch. Groups B and 
 | S_cross | P and N bottom plates, one a group | transmission gate | off | off |
 | S_short | bottom plate and top plate | NMOS, 0.5/2 um | off | on |
 
-A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them. The other two states, (1, 1) and (0, 1), lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for a gain sequencer, which is not built yet.
+A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them. The other two states, (1, 1) and (0, 1), lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for the gain sequencer below, which does not drive the cap bank in the top level yet.
 
 Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
 
@@ -102,46 +102,59 @@ The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corn
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-Figures from `signoff run signoff/preamp.toml at commit fcba287, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads, except the model rows, which come from bench model. A range gives the least and greatest of several values (mismatch samples, codes or instances).
+Figures from `signoff run signoff/preamp.toml at commit 959eced, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads, except the model rows, which come from bench model, and the gain sequencer's rows, which come from its RTL in Icarus and its routed block. A range gives the least and greatest of several values (mismatch samples, codes or instances).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| thd100_g0 | max -60 | -79.83 | -76.79 | -90.42 | -83.71 | dB |
-| thd100_stretch | max -70 (stretch) | -79.83 | -76.79 | -90.42 | -83.71 | dB |
-| thd1k_g0 | max -66 | -95.81 | -92.73 | -92.76 | -100.4 | dB |
-| thd1k_g15p6 | max -66 | -94.92 | -91.64 | -90.86 | -98.33 | dB |
-| noise_g15p6 | max 10 | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
-| noise_stretch | max 6 (stretch) | 8.078 | 7.869 | 9.085 | 9.214 | uVrms |
-| gain_g0 | min -0.3 max 0.3 | -0.002917 | -0.001287 | -0.001528 | -0.007099 | dB |
-| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.518 | dB |
-| gain_g6 | min 5.7206 max 6.3206 | 6.025 | 6.026 | 6.025 | 6.02 | dB |
+| thd100_g0 | max -60 | -79.88 | -77.02 | -91 | -83.9 | dB |
+| thd100_stretch | max -70 (stretch) | -79.88 | -77.02 | -91 | -83.9 | dB |
+| thd1k_g0 | max -66 | -97.81 | -90.22 | -91 | -101.3 | dB |
+| thd1k_g15p6 | max -66 | -95.21 | -91.71 | -90.96 | -89.3 | dB |
+| noise_g15p6 | max 10 | 8.063 | 7.866 | 9.089 | 9.087 | uVrms |
+| noise_stretch | max 6 (stretch) | 8.063 | 7.866 | 9.089 | 9.087 | uVrms |
+| gain_g0 | min -0.3 max 0.3 | -0.002949 | -0.00128 | -0.001531 | -0.00744 | dB |
+| gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB |
+| gain_g6 | min 5.7206 max 6.3206 | 6.025 | 6.026 | 6.025 | 6.019 | dB |
 | gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.6 | 15.59 | 15.58 | dB |
-| hp_g0 | min 20 max 80 | 40.3 | 36.05 | 31.14 | 46.94 | Hz |
-| hp_g3p5 | min 20 max 80 | 40.23 | 35.8 | 31.07 | 46.78 | Hz |
+| hp_g0 | min 20 max 80 | 40.3 | 36.05 | 31.14 | 46.93 | Hz |
+| hp_g3p5 | min 20 max 80 | 40.23 | 35.8 | 31.07 | 46.77 | Hz |
 | hp_g6 | min 20 max 80 | 39.99 | 35.4 | 30.84 | 46.53 | Hz |
-| hp_g15p6 | min 20 max 80 | 39.14 | 33.84 | 29.92 | 45.74 | Hz |
-| hp_g0_mismatch | min 20 max 80 | 37.47 to 44.11 |  |  |  | Hz |
-| hp_g3p5_mismatch | min 20 max 80 | 37.72 to 42.43 |  |  |  | Hz |
-| hp_g6_mismatch | min 20 max 80 | 37.06 to 42.9 |  |  |  | Hz |
-| hp_g15p6_mismatch | min 20 max 80 | 34.6 to 45.03 |  |  |  | Hz |
-| bw_g15p6 | min 200000 | 446.8 | 434.7 | 343.2 | 453.6 | kHz |
-| power | max 200 | 88.1 |  |  |  | uW |
+| hp_g15p6 | min 20 max 80 | 39.15 | 33.84 | 29.92 | 45.78 | Hz |
+| hp_g0_mismatch | min 20 max 80 | 37.07 to 42.29 |  |  |  | Hz |
+| hp_g3p5_mismatch | min 20 max 80 | 38.05 to 42.36 |  |  |  | Hz |
+| hp_g6_mismatch | min 20 max 80 | 36.66 to 41.46 |  |  |  | Hz |
+| hp_g15p6_mismatch | min 20 max 80 | 36.24 to 42.28 |  |  |  | Hz |
+| bw_g15p6 | min 200000 | 443 | 430.3 | 339.9 | 449.4 | kHz |
+| power | max 200 | 88.15 |  |  |  | uW |
 | thd100_baseline | printed (stretch) | -21.05 |  |  |  | dB |
-| model_thd100 | max 3 | 0.09445 | 0.07495 | 0.888 | 0.126 | dB |
-| function_typ | max 0.5 | 0.03063 |  |  |  | dB |
-| function | max 0.5 | 0.03063 | 0.03265 | 0.02805 | 0.02107 | dB |
+| model_thd100 | max 3 | 0.05193 | 0.1498 | 0.3035 | 0.03637 | dB |
+| function_typ | max 0.5 | 0.0307 |  |  |  | dB |
+| function | max 0.5 | 0.0307 | 0.03269 | 0.02804 | 0.0214 | dB |
 | output_cm | min 0.4 max 0.5 | 0.439 | 0.4172 | 0.4171 | 0.4826 | V |
-| stability_diff | max 10 | 0.5863 | 0.5135 | 0.4189 | 0.702 | % |
-| stability_cm | max 10 | 0.05149 to 0.2591 | 0.04494 to 0.2557 | 0.5295 to 0.719 | 0.117 to 0.2586 | % |
-| startup | max 0.1 | 0.004665 | 0.0001035 | 9.327e-05 | 0.01958 | s |
+| stability_diff | max 10 | 0.5863 | 0.5132 | 0.4185 | 0.7024 | % |
+| stability_cm | max 10 | 0.05025 to 0.2588 | 0.04367 to 0.2544 | 0.5298 to 0.7195 | 0.1164 to 0.2576 | % |
+| startup | max 0.1 | 0.002708 | 0.0001034 | 9.305e-05 | 0.01611 | s |
 | prtrack_loop | max 10 | 2.341 | 1.832 | 1.941 | 4.991 | % |
 | prtrack_saturation | min 4 | 7.507 to 7.822 | 4.374 to 6.318 | 4.985 to 6.582 | 4.602 to 4.643 | UT |
+| prtrack_legs | max 6.6 | 9.85e+04 | 8.143e+04 | 7.131e+04 | 1.058e+05 | fC |
+| prtrack_legs_overshoot | printed (stretch) | 688.6 | 696.2 | 654.1 | 694.5 | mV |
+| bbm_gap | min 5 | 73.91 | 74.43 | 93.15 | 74.58 | ns |
+| gainseq_failures | max 0 | 0 |  |  |  |  |
+| gainseq_cycles | min 20000 | 4e+04 |  |  |  |  |
+| gainseq_reset | max 0 | 0 |  |  |  |  |
+| gainseq_setup_slow | min 0 | 798.3 |  |  |  | ns |
+| gainseq_hold_slow | min 0 | 0.3661 |  |  |  | ns |
+| gainseq_setup_fast | min 0 | 799.2 |  |  |  | ns |
+| gainseq_hold_fast | min 0 | 0.1213 |  |  |  | ns |
+| gainseq_route_drc | max 0 | 0 |  |  |  |  |
 | ota_gain | min 64 | 68.52 | 69.16 | 66.16 | 66.73 | dB |
-| booster_pm | min 45 | 56.85 to 57.47 | 56.92 to 57.53 | 58.04 to 58.66 | 57.54 to 58.15 | deg |
+| booster_pm | min 45 | 56.87 to 57.49 | 56.94 to 57.56 | 58.05 to 58.67 | 57.55 to 58.17 | deg |
 | output_cm_rest | min 0.4 max 0.5 | 0.4365 to 0.441 |  |  |  | V |
+| psrr_217 | printed (stretch) | 71.57 to 91.79 |  |  |  | dB |
+| psrr_1k | printed (stretch) | 84.64 to 91.74 |  |  |  | dB |
 | model_thd100_db | printed (stretch) | -79.92 | -76.87 | -91.3 | -83.85 | dB |
-| model_sndr_peak | printed (stretch) | 61.42 to 61.88 | 61.29 to 61.88 | 61.64 to 61.89 | 61.52 to 61.88 | dB |
-| model_dynamic_range | printed (stretch) | 62.18 to 62.39 | 62.19 to 62.39 | 62.11 to 62.39 | 62.1 to 62.39 | dB |
+| model_sndr_peak | printed (stretch) | 61.43 to 61.88 | 61.29 to 61.88 | 61.64 to 61.89 | 61.53 to 61.88 | dB |
+| model_dynamic_range | printed (stretch) | 62.18 to 62.39 | 62.19 to 62.39 | 62.11 to 62.39 | 62.12 to 62.38 | dB |
 
 The corners, from `signoff/corners.toml`:
 
@@ -153,7 +166,7 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Every row that gates holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Row model_thd100 puts the model's THD at 100 Hz within 0.89 dB of the transistors' at slow_hot and within 0.13 dB at the other corners. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic or extracted), the plots and the known limits.
+Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes). Row model_thd100 puts the model's THD at 100 Hz within 0.31 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. Supply rejection, input-referred at 15.6 dB, is 71.6 to 91.8 dB at 217 Hz and 84.6 to 91.7 dB at 1 kHz over 5 mismatch samples at typ. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
 
 ## Planted faults
 
@@ -182,7 +195,7 @@ make flow     # the gain sequencer through the stock OpenROAD flow, with its sla
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit aebc690 took 22 min 34 s on 8 cores and 151 CPU minutes (user time). It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit 959eced took 36 min 23 s on 8 cores and 230 CPU minutes (user time), over the 30 minutes and 200 CPU minutes that CI aims at. The machine was slower than for the last run of 22 min 34 s and 151 CPU minutes (at aebc690): the model bench of commit 6118123 took 261 s of user time at typ on it, against 203 to 223 s of wall time a corner in that commit's own CI run, and the host stole 14 to 36 % of the CPU time while these runs went. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

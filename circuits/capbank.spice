@@ -63,42 +63,53 @@ xwstopb stopb vss cparasitic c=30f   ; gate lines to both sides
 xwsshortb sshortb vss cparasitic c=30f
 xwscrossb scrossb vss cparasitic c=15f   ; one switch, between the sides
 xwscrossbn scrossb_n vss cparasitic c=15f
-xwsoutb soutb vss cparasitic c=30f
-xwsoutbn soutb_n vss cparasitic c=30f
+xwsoutb soutb vss cparasitic c=40f   ; along the wide S_out rows
+xwsoutbn soutb_n vss cparasitic c=40f
 xwstopc stopc vss cparasitic c=30f
 xwsshortc sshortc vss cparasitic c=30f
 xwscrossc scrossc vss cparasitic c=15f
 xwscrosscn scrossc_n vss cparasitic c=15f
-xwsoutc soutc vss cparasitic c=30f
-xwsoutcn soutc_n vss cparasitic c=30f
+xwsoutc soutc vss cparasitic c=50f
+xwsoutcn soutc_n vss cparasitic c=50f
 
 * FEEDBACK GROUPS, OUTP SIDE
-* S_top and S_short are NMOS only, so no n-well junction or PMOS gate leaks onto the summing
-* node. The transmission gates sit on the bottom plates, which swing with the output.
+* S_top, S_short and the leak dummies are NMOS only, so no n-well junction or PMOS gate leaks
+* onto a summing node. The transmission gates sit on the bottom plates, which swing with the
+* output. Switches are drawn in fingers of at most 10 um, because the models' narrow-width
+* behaviour makes a single wide finger far weaker than its width.
 xcfap1 sump outp cap_cmim w=70.65u l=70.65u   ; unit Cu = 7.5 pF, group A wired without a switch
 xcfap2 sump outp cap_cmim w=70.65u l=70.65u
 xcfbp1 topbp botbp cap_cmim w=70.65u l=70.65u
 xcfbp2 topbp botbp cap_cmim w=70.65u l=70.65u
 xcfbp3 topbp botbp cap_cmim w=70.65u l=70.65u
 xcfbp4 topbp botbp cap_cmim w=70.65u l=70.65u
-xtopbp topbp stopb sump vss sg13_lv_nmos w=13.33u l=0.13u   ; S_top, width follows the group
+xtopbp topbp stopb sump vss sg13_lv_nmos w=10u l=0.13u ng=1   ; S_top, 295 ohm at ss 0 C
 xshortbp botbp sshortb topbp vss sg13_lv_nmos w=0.5u l=2u   ; S_short, parks within a few us
-xoutbpn botbp soutb outp vss sg13_lv_nmos w=13.33u l=0.13u   ; S_out, with S_top under 520 ohm at ss 0 C
-xoutbpp botbp soutb_n outp vdd sg13_lv_pmos w=26.67u l=0.13u
+xoutbpn botbp soutb outp vss sg13_lv_nmos w=40u l=0.13u ng=4   ; S_out, low half of the swing
+xoutbpp botbp soutb_n outp outp sg13_lv_pmos w=160u l=0.13u ng=16   ; well on the output, top half
 xcfcp1 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp2 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp3 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp4 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp5 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp6 topcp botcp cap_cmim w=70.65u l=70.65u
-xtopcp topcp stopc sump vss sg13_lv_nmos w=20u l=0.13u   ; twice the first design's 10 um
+xtopcp topcp stopc sump vss sg13_lv_nmos w=16u l=0.13u ng=2   ; S_top, 185 ohm at ss 0 C
 xshortcp botcp sshortc topcp vss sg13_lv_nmos w=0.5u l=2u
-xoutcpn botcp soutc outp vss sg13_lv_nmos w=20u l=0.13u   ; S_out, with S_top under 350 ohm at ss 0 C
-xoutcpp botcp soutc_n outp vdd sg13_lv_pmos w=40u l=0.13u
+xoutcpn botcp soutc outp vss sg13_lv_nmos w=60u l=0.13u ng=6
+xoutcpp botcp soutc_n outp outp sg13_lv_pmos w=240u l=0.13u ng=24
+
+* LEAK DUMMIES
+* A parked S_top leaks from its top plate, which follows the output, only on the output's low
+* half, so each side's leak is one-sided and distorts. Each summing node therefore also takes an
+* off copy of the other side's S_top from the other top plate, and the sum of the two leaks is
+* common to both summing nodes.
+xleakbp topbn vss sump vss sg13_lv_nmos w=10u l=0.13u ng=1
+xleakcp topcn vss sump vss sg13_lv_nmos w=16u l=0.13u ng=2
 
 * Each top plate's strap runs over its own units, which shield it from the substrate, so its
-* load is the run to S_top and S_short. With S_top's drain junction and gate overlap (about
-* 13 fF for B and 20 fF for C) a parked top plate stays under 80 fF to anything but its output.
+* load is the run to S_top, S_short and the dummy across. With their junctions and overlaps
+* (about 25 fF for B and 40 fF for C) a parked top plate stays under 80 fF to anything but its
+* output. The wide S_out add their own junctions, which the models supply.
 xwsp sump vss cparasitic c=60f   ; group A top plates and the straps to S_top
 xwtbp topbp vss cparasitic c=25f
 xwtcp topcp vss cparasitic c=30f
@@ -113,20 +124,22 @@ xcfbn1 topbn botbn cap_cmim w=70.65u l=70.65u
 xcfbn2 topbn botbn cap_cmim w=70.65u l=70.65u
 xcfbn3 topbn botbn cap_cmim w=70.65u l=70.65u
 xcfbn4 topbn botbn cap_cmim w=70.65u l=70.65u
-xtopbn topbn stopb sumn vss sg13_lv_nmos w=13.33u l=0.13u
+xtopbn topbn stopb sumn vss sg13_lv_nmos w=10u l=0.13u ng=1
 xshortbn botbn sshortb topbn vss sg13_lv_nmos w=0.5u l=2u
-xoutbnn botbn soutb outn vss sg13_lv_nmos w=13.33u l=0.13u
-xoutbnp botbn soutb_n outn vdd sg13_lv_pmos w=26.67u l=0.13u
+xoutbnn botbn soutb outn vss sg13_lv_nmos w=40u l=0.13u ng=4
+xoutbnp botbn soutb_n outn outn sg13_lv_pmos w=160u l=0.13u ng=16
 xcfcn1 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn2 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn3 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn4 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn5 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn6 topcn botcn cap_cmim w=70.65u l=70.65u
-xtopcn topcn stopc sumn vss sg13_lv_nmos w=20u l=0.13u
+xtopcn topcn stopc sumn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xshortcn botcn sshortc topcn vss sg13_lv_nmos w=0.5u l=2u
-xoutcnn botcn soutc outn vss sg13_lv_nmos w=20u l=0.13u
-xoutcnp botcn soutc_n outn vdd sg13_lv_pmos w=40u l=0.13u
+xoutcnn botcn soutc outn vss sg13_lv_nmos w=60u l=0.13u ng=6
+xoutcnp botcn soutc_n outn outn sg13_lv_pmos w=240u l=0.13u ng=24
+xleakbn topbp vss sumn vss sg13_lv_nmos w=10u l=0.13u ng=1
+xleakcn topcp vss sumn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xwsn sumn vss cparasitic c=60f
 xwtbn topbn vss cparasitic c=25f
 xwtcn topcn vss cparasitic c=30f
@@ -137,9 +150,9 @@ xwbcn botcn vss cparasitic c=360f
 * CROSS SWITCHES
 * The charge of a leaving group passes through these within about 100 ns, against half the
 * group's capacitance.
-xcrossbn botbp scrossb botbn vss sg13_lv_nmos w=4u l=0.13u
-xcrossbp botbp scrossb_n botbn vdd sg13_lv_pmos w=8u l=0.13u
-xcrosscn botcp scrossc botcn vss sg13_lv_nmos w=6u l=0.13u
-xcrosscp botcp scrossc_n botcn vdd sg13_lv_pmos w=12u l=0.13u
+xcrossbn botbp scrossb botbn vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcrossbp botbp scrossb_n botbn vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xcrosscn botcp scrossc botcn vss sg13_lv_nmos w=6u l=0.13u ng=1
+xcrosscp botcp scrossc_n botcn vdd sg13_lv_pmos w=12u l=0.13u ng=2
 
 .ends capbank

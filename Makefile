@@ -5,6 +5,8 @@ SIDE_CONFIGS = signoff/crossed.toml $(LAYOUTS:%=signoff/%.toml)
 SPEC_BENCHES := thd100 thd1k_g0 thd1k_g15p6 noise gain hp bandwidth power function stability startup
 
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 LAYOUTS := ota cmfb prtrack pr_baseline
 JOBS ?= 2
 RUN ?=

@@ -63,14 +63,37 @@ xwstopb stopb vss cparasitic c=30f   ; gate lines to both sides
 xwsshortb sshortb vss cparasitic c=30f
 xwscrossb scrossb vss cparasitic c=15f   ; one switch, between the sides
 xwscrossbn scrossb_n vss cparasitic c=15f
-xwsoutb soutb vss cparasitic c=40f   ; along the wide S_out rows
-xwsoutbn soutb_n vss cparasitic c=40f
+xwsoutb soutb vss cparasitic c=30f
+xwsoutbn soutb_n vss cparasitic c=30f
 xwstopc stopc vss cparasitic c=30f
 xwsshortc sshortc vss cparasitic c=30f
 xwscrossc scrossc vss cparasitic c=15f
 xwscrosscn scrossc_n vss cparasitic c=15f
-xwsoutc soutc vss cparasitic c=50f
-xwsoutcn soutc_n vss cparasitic c=50f
+xwsoutc soutc vss cparasitic c=30f
+xwsoutcn soutc_n vss cparasitic c=30f
+
+* OUTPUT SWITCH ENABLE
+* The wide S_out of a group conducts only while the group is active (top high, cross low). Its
+* NMOS gate tunnels a current into the output that grows steeply with the gate's overdrive, and
+* at code 3 that current through the output's closed-loop impedance cost about 6 dB of THD at
+* fast_hot. A parked group's bottom plates carry no signal current, so a small keeper holds
+* them on the outputs.
+xenbna enoutb_n soutb enbmid vss sg13_lv_nmos w=4u l=0.13u   ; NAND of sout and stop
+xenbnb enbmid stopb vss vss sg13_lv_nmos w=4u l=0.13u
+xenbpa enoutb_n soutb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; drives the 2 x 160 um PMOS gates
+xenbpb enoutb_n stopb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xenbin enoutb enoutb_n vss vss sg13_lv_nmos w=2u l=0.13u
+xenbip enoutb enoutb_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xencna enoutc_n soutc encmid vss sg13_lv_nmos w=4u l=0.13u
+xencnb encmid stopc vss vss sg13_lv_nmos w=4u l=0.13u
+xencpa enoutc_n soutc vdd vdd sg13_lv_pmos w=4u l=0.13u
+xencpb enoutc_n stopc vdd vdd sg13_lv_pmos w=4u l=0.13u
+xencin enoutc enoutc_n vss vss sg13_lv_nmos w=2u l=0.13u
+xencip enoutc enoutc_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xwenoutb enoutb vss cparasitic c=40f   ; along the wide S_out rows
+xwenoutbn enoutb_n vss cparasitic c=40f
+xwenoutc enoutc vss cparasitic c=50f
+xwenoutcn enoutc_n vss cparasitic c=50f
 
 * FEEDBACK GROUPS, OUTP SIDE
 * S_top, S_short and the leak dummies are NMOS only, so no n-well junction or PMOS gate leaks
@@ -85,8 +108,10 @@ xcfbp3 topbp botbp cap_cmim w=70.65u l=70.65u
 xcfbp4 topbp botbp cap_cmim w=70.65u l=70.65u
 xtopbp topbp stopb sump vss sg13_lv_nmos w=10u l=0.13u ng=1   ; S_top, 295 ohm at ss 0 C
 xshortbp botbp sshortb topbp vss sg13_lv_nmos w=0.5u l=2u   ; S_short, parks within a few us
-xoutbpn botbp soutb outp vss sg13_lv_nmos w=40u l=0.13u ng=4   ; S_out, low half of the swing
-xoutbpp botbp soutb_n outp outp sg13_lv_pmos w=160u l=0.13u ng=16   ; well on the output, top half
+xkeepbpn botbp soutb outp vss sg13_lv_nmos w=1u l=0.13u   ; S_keep, holds a parked bottom plate
+xkeepbpp botbp soutb_n outp outp sg13_lv_pmos w=2u l=0.13u
+xoutbpn botbp enoutb outp vss sg13_lv_nmos w=40u l=0.13u ng=4   ; S_out, low half of the swing
+xoutbpp botbp enoutb_n outp outp sg13_lv_pmos w=160u l=0.13u ng=16   ; well on the output, top half
 xcfcp1 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp2 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp3 topcp botcp cap_cmim w=70.65u l=70.65u
@@ -95,8 +120,10 @@ xcfcp5 topcp botcp cap_cmim w=70.65u l=70.65u
 xcfcp6 topcp botcp cap_cmim w=70.65u l=70.65u
 xtopcp topcp stopc sump vss sg13_lv_nmos w=16u l=0.13u ng=2   ; S_top, 185 ohm at ss 0 C
 xshortcp botcp sshortc topcp vss sg13_lv_nmos w=0.5u l=2u
-xoutcpn botcp soutc outp vss sg13_lv_nmos w=60u l=0.13u ng=6
-xoutcpp botcp soutc_n outp outp sg13_lv_pmos w=240u l=0.13u ng=24
+xkeepcpn botcp soutc outp vss sg13_lv_nmos w=1u l=0.13u
+xkeepcpp botcp soutc_n outp outp sg13_lv_pmos w=2u l=0.13u
+xoutcpn botcp enoutc outp vss sg13_lv_nmos w=60u l=0.13u ng=6
+xoutcpp botcp enoutc_n outp outp sg13_lv_pmos w=240u l=0.13u ng=24
 
 * LEAK DUMMIES
 * A parked S_top leaks from its top plate, which follows the output, only on the output's low
@@ -126,8 +153,10 @@ xcfbn3 topbn botbn cap_cmim w=70.65u l=70.65u
 xcfbn4 topbn botbn cap_cmim w=70.65u l=70.65u
 xtopbn topbn stopb sumn vss sg13_lv_nmos w=10u l=0.13u ng=1
 xshortbn botbn sshortb topbn vss sg13_lv_nmos w=0.5u l=2u
-xoutbnn botbn soutb outn vss sg13_lv_nmos w=40u l=0.13u ng=4
-xoutbnp botbn soutb_n outn outn sg13_lv_pmos w=160u l=0.13u ng=16
+xkeepbnn botbn soutb outn vss sg13_lv_nmos w=1u l=0.13u
+xkeepbnp botbn soutb_n outn outn sg13_lv_pmos w=2u l=0.13u
+xoutbnn botbn enoutb outn vss sg13_lv_nmos w=40u l=0.13u ng=4
+xoutbnp botbn enoutb_n outn outn sg13_lv_pmos w=160u l=0.13u ng=16
 xcfcn1 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn2 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn3 topcn botcn cap_cmim w=70.65u l=70.65u
@@ -136,8 +165,10 @@ xcfcn5 topcn botcn cap_cmim w=70.65u l=70.65u
 xcfcn6 topcn botcn cap_cmim w=70.65u l=70.65u
 xtopcn topcn stopc sumn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xshortcn botcn sshortc topcn vss sg13_lv_nmos w=0.5u l=2u
-xoutcnn botcn soutc outn vss sg13_lv_nmos w=60u l=0.13u ng=6
-xoutcnp botcn soutc_n outn outn sg13_lv_pmos w=240u l=0.13u ng=24
+xkeepcnn botcn soutc outn vss sg13_lv_nmos w=1u l=0.13u
+xkeepcnp botcn soutc_n outn outn sg13_lv_pmos w=2u l=0.13u
+xoutcnn botcn enoutc outn vss sg13_lv_nmos w=60u l=0.13u ng=6
+xoutcnp botcn enoutc_n outn outn sg13_lv_pmos w=240u l=0.13u ng=24
 xleakbn topbp vss sumn vss sg13_lv_nmos w=10u l=0.13u ng=1
 xleakcn topcp vss sumn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xwsn sumn vss cparasitic c=60f

@@ -496,16 +496,58 @@ Tuning-leg change
 Output switch near the top of the swing
 ---------------------------------------
 
-- **Failed:** the transmission gate S_out of groups B and C (20u NMOS and 40u PMOS for C) measured
-  about 1.2 kOhm at 0.6 V and 4.3 kOhm at 0.65 V at slow_cold, against the 350 ohm that S_top
-  and S_out of group C may take together. At the output common mode it is 114 ohm.
-- **Cause:** at ss and 0 C the PMOS half barely conducts with its source near 0.6 V, and the
-  NMOS half is near its threshold there.
-- **Fix:** none beyond the sizes. A PMOS with its bulk on its source only brought 4.3 kOhm down
-  to 2.9 kOhm, so the bulk stays on VDD. The resistance only rises at the peaks of a full-scale
-  swing, the stability rows hold at typ and slow_cold, and ``thd1k_g0`` at slow_cold reads
-  -90.2 dB against -92.7 dB with the first design's bank (``signoff sim``, extracted core with
-  the schematic cap bank).
+- **Failed:** S_top plus S_out of the first switched cap bank (single fingers of 13.33 and 20 um
+  for S_top, S_out 13.33/26.67 um and 20/40 um with the PMOS well on VDD) reached 6.0 kOhm for
+  group B and 3.6 kOhm for group C at slow_cold near the top of a 0.9 Vpp swing, against 520 and
+  350 ohm (``capbank_ron`` on that cap bank, ``signoff sim`` at slow_cold). An earlier version
+  of this note put it down to the PMOS half alone, kept the sizes and left the well on VDD.
+- **Cause:** every switch was one finger 13 to 40 um wide, and the kit's models make a wide single
+  finger far weaker than the same width in 10 um fingers. Near 0.6 V at ss and 0 C the NMOS half
+  is also near its threshold, and the PMOS half loses a further factor of two to body effect with
+  its well on VDD.
+- **Fix:** fingers of at most 10 um, S_out's PMOS in a well of its own on its output, and S_out
+  40/160 um (B) and 60/240 um (C). ``capbank_ron`` gives 417 ohm (B) and 275 ohm (C) at
+  slow_cold. With the wells back on VDD the same sizes give 560 and 372 ohm, which the planted
+  fault ``sout_well_on_vdd.patch`` uses. The 200 ohm aim for group C is missed: it would need
+  S_top of about 24 um, whose gate current into the summing node would then exceed the first
+  bank's.
+
+Parked S_top leakage
+--------------------
+
+- **Failed:** ``thd1k_g15p6`` at fast_hot read -89.3 dB with the first switched cap bank against
+  -98.3 dB with the bank before it (``signoff run`` at commits 959eced and 6118123).
+- **Cause:** a parked group's top plate is shorted to its bottom plate, which follows the output,
+  so the drain of the off S_top swings about the summing node. Its channel leaks only while the
+  top plate is below the summing node, and grows about tenfold for every 90 mV further down. Each
+  side's leak is therefore one-sided, and the difference of the two is odd in the signal.
+  ``capbank_ron`` on that bank at fast_hot gives 36.9 pA into a summing node with its output at
+  the bottom of the swing and 10.7 pA at the top. A longer S_top leaks more there: in a deck not
+  kept in the project, one off 10 um NMOS at ff and 70 C with its drain 0.27 V below its source
+  passed 10 pA at L = 0.13 um and 25 pA at L = 1 um.
+- **Fix:** each summing node also takes an off copy of the other side's S_top, from the other
+  top plate. Both summing nodes then see the sum of the two leaks, which is common to them.
+  ``capbank_ron`` prints a change of the differential current over the swing of 0.0006 pA at
+  fast_hot, and 0.25 to 1.1 pA over five mismatch samples, against 52 pA before. With the
+  dummies in place, S_top and the dummies shrunk to 0.5 um still left -93.2 dB, which led to the
+  next entry.
+
+Gate tunnelling of the wide output switch
+-----------------------------------------
+
+- **Failed:** with the leak dummies and the wider S_out, ``thd1k_g15p6`` at fast_hot read
+  -93.1 dB (``signoff sim`` at fast_hot), mostly third harmonic, against -95 dB aimed at.
+- **Cause:** at code 3 groups B and C are parked with S_out closed. The gate of S_out's NMOS sits
+  at VDD and tunnels a current into its channel, that is into the output, which grows steeply as
+  the output falls and the overdrive rises. The two outputs swing in opposite directions, so the
+  difference of the two currents is odd in the signal, and the output's closed-loop impedance is
+  highest at code 3. S_out with 20/40 um in place of 60/240 um gave -96.8 dB, and the PMOS wells
+  moved to VDD changed nothing (-92.7 dB).
+- **Fix:** the wide S_out conducts only while its group is active, through a NAND of the cross
+  driver's low arm and the top driver's high arm. A parked group's bottom plates are held on
+  their outputs by a keeper S_keep of 1/2 um. ``thd1k_g15p6`` at fast_hot now reads -98.7 dB
+  and ``thd1k_g0`` at slow_cold -92.6 dB. At code 0, where the wide switches conduct,
+  ``thd1k_g0`` at fast_hot read -100.6 dB before the keeper was added.
 
 Start-up deck with the switched cap bank
 ----------------------------------------

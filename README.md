@@ -21,84 +21,6 @@ The high-pass corner is set by a tracking pseudo-resistor. Each of its 24 balanc
  IBIAS  -> ota and cmfb bias
 ```
 
-Cu = 7.5 pF (cap_cmim), so Cin is 90 pF per side. OUTP - OUTN follows INP - INN with the gain of the code:
-
-| G1 G0 | Gain | Cf | Tuning legs |
-|---|---|---|---|
-| 0 0 | 0 dB (12/12) | 12 Cu | 6 |
-| 0 1 | 3.52 dB (12/8) | 8 Cu | 4 |
-| 1 0 | 6.02 dB (12/6) | 6 Cu | 3 |
-| 1 1 | 15.56 dB (12/2) | 2 Cu | 1 |
-
-| Pin | Use |
-|---|---|
-| INP, INN | microphone, through the input capacitors |
-| OUTP, OUTN | to the ADC, 0.9 Vpp differential full scale about 0.366 VDD |
-| G0, G1 | gain code, CMOS levels; a floating pin reads low |
-| IBIAS | 5 uA sunk from VDD, bias of the OTA and CMFB |
-| ITUNE | 0.5 uA sunk from VDD, sets the pseudo-resistors and so the 40 Hz corner |
-| VDD, VSS | 1.14 to 1.32 V supply |
-
-Without ITUNE the chains lose their bias and the summing nodes their DC path.
-
-## Gain change
-
-Group A (2 Cu a side) is wired to the summing node with no switch. Groups B and C each have four switches a side, set by two state bits a group, `top` and `cross`:
-
-| Switch | Between | Device | Active (1, 0) | Parked (0, 0) |
-|---|---|---|---|---|
-| S_top | top plate and summing node | NMOS | on | off |
-| S_out | bottom plate and output | transmission gate | on | on |
-| S_cross | P and N bottom plates, one a group | transmission gate | off | off |
-| S_short | bottom plate and top plate | NMOS, 0.5/2 um | off | on |
-
-A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them. The other two states, (1, 1) and (0, 1), lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for the gain sequencer below, which does not drive the cap bank in the top level yet.
-
-Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
-
-## Gain sequencer
-
-`rtl/gainseq.sv` steps the state bits so that a code change passes a leaving group's charge on instead of losing it. It is built and judged on its own and does not yet drive the cap bank in the top level.
-
-| Port | Direction | Use |
-|---|---|---|
-| clk | input | 32.768 kHz nominal, 1 MHz at most |
-| rstn | input | active low; while low the outputs decode the pins at once (direct mode), with or without a clock |
-| g0, g1 | input | gain pins, asynchronous |
-| top_b, cross_b, top_c, cross_c | output | state bits of groups B and C |
-| leg_b, leg_c | output | tuning legs of groups B and C, on while top is high and cross low |
-
-G0 and G1 pass two flip-flops each, and a new code is taken once the synchronised pins have held it for two periods and no change is running. Joining groups step from (0, 0) to (1, 0) in one period. Leaving groups then step through (1, 1), (0, 1) and (0, 0), one period a step, so a change between codes 1 and 2 never passes through code 3. The new gain is reached at the fourth or fifth clock edge after the pin edge. Reset is asserted at once and released through three flip-flops, and while it is held the state registers load the decoded pins, so the release causes no step when the pins are steady.
-
-`tb/gainseq_tb.sv` drives fixed-seed random pin sequences (changes during a running change, skewed pins, pulses shorter than the synchroniser, reset at any time) against a reference model of its own and checks every cycle. `tb/gainseq_reset_tb.sv` counts output bits that are X or Z from power-up on. Both run in Icarus through `tb/run_bench.sh` (`make rtl-bench`), and rows gainseq_failures, gainseq_cycles and gainseq_reset judge them.
-
-`flow/run.sh` (`make flow`) takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`, with both Liberty corners repaired and the clock tree held to the kit's fanout of 8, and then reads the routed design into OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate and CLK at 1 MHz. Rows gainseq_setup_slow, gainseq_hold_slow, gainseq_setup_fast, gainseq_hold_fast and gainseq_route_drc judge its slack and the router's violations.
-
-## Layout
-
-The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). In the OTA, the CMFB and the baseline the devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The tracking pseudo-resistor is a row of pair columns under its tuning mirror. The matching each block needs is drawn in its script:
-
-- OTA: the input pair in common-centroid ABBA order of two-finger units with a dummy at each end, in one well tied to the tail; the folding sinks and the top sources of the two sides interleaved unit by unit.
-- CMFB: the two sense legs and the reference replica leg in common-centroid order, the error pair in ABBA order with dummies, the diode loads interleaved.
-- Tracking pseudo-resistor: the pairs of the two sides interleaved (P1 N1 P2 N2 and so on) as upright columns, each with its elements, replica and follower side by side and its long devices as 0.45 um lanes turned on end; the tuning mirror's 24 half units in mirror order about the middle with a dummy at each end.
-- Baseline: one two-finger PMOS a side whose shared middle diffusion is the pair's middle node.
-
-Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
-
-## Model
-
-`twill/model.py` predicts what the ADC sees over records far longer than a transistor run can afford. Each side's summing node balances the charge of its input capacitor, the feedback capacitors of the code and the current of its chain, and the output node balances the OTA's current against its load and the feedback capacitors:
-
-```
-d/dt [(Cin + Cf) sp - Cf y/2 + Cin u/2]   = ip(y/2 - sp)
-d/dt [(Cin + Cf) sn + Cf y/2 - Cin u/2]   = in(-y/2 - sn)
-d/dt [(Cout + Cf) y/2 - Cf (sp - sn)/2]   = gm/2 (sn - sp - e(y)) - (ip - in)/2
-```
-
-Here u is the differential input, y the differential output, ip and in the chains' measured I-V curves, e(y) the OTA's measured DC transfer (the input error at which it holds y) and gm = 2 pi fu CL its transconductance from the unity-gain frequency on a 47 pF load. The OTA's pole lies six decades above the corner, so the equations are solved with fixed-step BDF2, two steps a sample, and Newton's method to 1 nV (at most 8 iterations). Noise enters at the input as a seeded Gaussian sequence shaped to the .noise density of the code, up to the ADC's Nyquist frequency. The output is sampled at 40.2 kHz, so that 100 Hz and 1 kHz fall in bins 163 and 1630 of a 2^16-sample record, and quantized by an ideal 10-bit ADC with 0.9 Vpp differential full scale.
-
-The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corner from its own block runs on the extracted core (`benches/model_chain.sp`, `model_ota.sp`, `model_noise.sp`), runs the thd100 bench's tracking half (`benches/model_thd100.sp`), and prints the model's THD at 100 Hz against the transistors' (row model_thd100, at most 3 dB apart), its peak SNDR and its dynamic range at every code and both tones. Its 117 records of 2^16 samples take under 20 s a corner.
-
 ## Results
 
 <!-- results: written by doc/results_table.py -->
@@ -167,6 +89,94 @@ The corners, from `signoff/corners.toml`:
 <!-- end of results -->
 
 Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes). Row model_thd100 puts the model's THD at 100 Hz within 0.31 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. Supply rejection, input-referred at 15.6 dB, is 71.6 to 91.8 dB at 217 Hz and 84.6 to 91.7 dB at 1 kHz over 5 mismatch samples at typ. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
+
+## Gain codes and pins
+
+Cu = 7.5 pF (cap_cmim), so Cin is 90 pF per side. OUTP - OUTN follows INP - INN with the gain of the code:
+
+| G1 G0 | Gain | Cf | Tuning legs |
+|---|---|---|---|
+| 0 0 | 0 dB (12/12) | 12 Cu | 6 |
+| 0 1 | 3.52 dB (12/8) | 8 Cu | 4 |
+| 1 0 | 6.02 dB (12/6) | 6 Cu | 3 |
+| 1 1 | 15.56 dB (12/2) | 2 Cu | 1 |
+
+| Pin | Use |
+|---|---|
+| INP, INN | microphone, through the input capacitors |
+| OUTP, OUTN | to the ADC, 0.9 Vpp differential full scale about 0.366 VDD |
+| G0, G1 | gain code, CMOS levels; a floating pin reads low |
+| IBIAS | 5 uA sunk from VDD, bias of the OTA and CMFB |
+| ITUNE | 0.5 uA sunk from VDD, sets the pseudo-resistors and so the 40 Hz corner |
+| VDD, VSS | 1.14 to 1.32 V supply |
+
+Without ITUNE the chains lose their bias and the summing nodes their DC path.
+
+## Gain change
+
+Group A (2 Cu a side) is wired to the summing node with no switch. Groups B and C each have four switches a side and S_cross between the sides, set by two state bits a group, `top` and `cross`:
+
+| Switch | Between | Device | Active (1, 0) | Leave 1 (1, 1) | Leave 2 (0, 1) | Parked (0, 0) |
+|---|---|---|---|---|---|---|
+| S_top | top plate and summing node | NMOS, 10 um (B), 16 um (C) | on | on | off | off |
+| S_out | bottom plate and output | transmission gate, 40/160 um (B), 60/240 um (C) | on | off | off | off |
+| S_keep | bottom plate and output | transmission gate, 1/2 um | on | off | off | on |
+| S_cross | P and N bottom plates, one a group | transmission gate | off | on | on | off |
+| S_short | bottom plate and top plate | NMOS, 0.5/2 um | off | off | on | on |
+
+A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. S_top and S_out take the 0.9 Vpp swing with at most 520 ohm in series for group B and 350 ohm for group C at every corner (rows ron_b and ron_c). Every switch is drawn in fingers of at most 10 um, and the PMOS half of S_out and S_keep sits in an n-well of its own on its output, away from the summing nodes. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them.
+
+Two effects that the first switched bank showed at 1 kHz are designed out:
+
+- A parked S_top leaks onto its summing node only while its top plate, which follows the output, is below the summing node. Each summing node therefore also takes an off copy of the other side's S_top from the other top plate, so both nodes see the same sum of the two leaks.
+- The NMOS gate of a closed S_out tunnels a current into the output that grows with the gate's overdrive. The wide S_out conducts only while its group is active (a NAND of the two drivers' arms), and the small S_keep holds a parked group's bottom plates on the outputs.
+
+The states (1, 1) and (0, 1) lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for the gain sequencer below, which does not drive the cap bank in the top level yet.
+
+Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
+
+## Gain sequencer
+
+`rtl/gainseq.sv` steps the state bits so that a code change passes a leaving group's charge on instead of losing it. It is built and judged on its own and does not yet drive the cap bank in the top level.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 32.768 kHz nominal, 1 MHz at most |
+| rstn | input | active low; while low the outputs decode the pins at once (direct mode), with or without a clock |
+| g0, g1 | input | gain pins, asynchronous |
+| top_b, cross_b, top_c, cross_c | output | state bits of groups B and C |
+| leg_b, leg_c | output | tuning legs of groups B and C, on while top is high and cross low |
+
+G0 and G1 pass two flip-flops each, and a new code is taken once the synchronised pins have held it for two periods and no change is running. Joining groups step from (0, 0) to (1, 0) in one period. Leaving groups then step through (1, 1), (0, 1) and (0, 0), one period a step, so a change between codes 1 and 2 never passes through code 3. The new gain is reached at the fourth or fifth clock edge after the pin edge. Reset is asserted at once and released through three flip-flops, and while it is held the state registers load the decoded pins, so the release causes no step when the pins are steady.
+
+`tb/gainseq_tb.sv` drives fixed-seed random pin sequences (changes during a running change, skewed pins, pulses shorter than the synchroniser, reset at any time) against a reference model of its own and checks every cycle. `tb/gainseq_reset_tb.sv` counts output bits that are X or Z from power-up on. Both run in Icarus through `tb/run_bench.sh` (`make rtl-bench`), and rows gainseq_failures, gainseq_cycles and gainseq_reset judge them.
+
+`flow/run.sh` (`make flow`) takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`, with both Liberty corners repaired and the clock tree held to the kit's fanout of 8, and then reads the routed design into OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate and CLK at 1 MHz. Rows gainseq_setup_slow, gainseq_hold_slow, gainseq_setup_fast, gainseq_hold_fast and gainseq_route_drc judge its slack and the router's violations.
+
+## Layout
+
+The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor are drawn by short KLayout scripts in `layout/`, one a block, from the kit's PCells (`make layout` writes `build/layout/CELL.gds`). In the OTA, the CMFB and the baseline the devices stand in rows, each row's nets on Metal2 tracks below it, with Metal3 spines at the right joining a net's tracks across rows. The tracking pseudo-resistor is a row of pair columns under its tuning mirror. The matching each block needs is drawn in its script:
+
+- OTA: the input pair in common-centroid ABBA order of two-finger units with a dummy at each end, in one well tied to the tail; the folding sinks and the top sources of the two sides interleaved unit by unit.
+- CMFB: the two sense legs and the reference replica leg in common-centroid order, the error pair in ABBA order with dummies, the diode loads interleaved.
+- Tracking pseudo-resistor: the pairs of the two sides interleaved (P1 N1 P2 N2 and so on) as upright columns, each with its elements, replica and follower side by side and its long devices as 0.45 um lanes turned on end; the tuning mirror's 24 half units in mirror order about the middle with a dummy at each end.
+- Baseline: one two-finger PMOS a side whose shared middle diffusion is the pair's middle node.
+
+Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
+
+## Model
+
+`twill/model.py` predicts what the ADC sees over records far longer than a transistor run can afford. Each side's summing node balances the charge of its input capacitor, the feedback capacitors of the code and the current of its chain, and the output node balances the OTA's current against its load and the feedback capacitors:
+
+```
+d/dt [(Cin + Cf) sp - Cf y/2 + Cin u/2]   = ip(y/2 - sp)
+d/dt [(Cin + Cf) sn + Cf y/2 - Cin u/2]   = in(-y/2 - sn)
+d/dt [(Cout + Cf) y/2 - Cf (sp - sn)/2]   = gm/2 (sn - sp - e(y)) - (ip - in)/2
+```
+
+Here u is the differential input, y the differential output, ip and in the chains' measured I-V curves, e(y) the OTA's measured DC transfer (the input error at which it holds y) and gm = 2 pi fu CL its transconductance from the unity-gain frequency on a 47 pF load. The OTA's pole lies six decades above the corner, so the equations are solved with fixed-step BDF2, two steps a sample, and Newton's method to 1 nV (at most 8 iterations). Noise enters at the input as a seeded Gaussian sequence shaped to the .noise density of the code, up to the ADC's Nyquist frequency. The output is sampled at 40.2 kHz, so that 100 Hz and 1 kHz fall in bins 163 and 1630 of a 2^16-sample record, and quantized by an ideal 10-bit ADC with 0.9 Vpp differential full scale.
+
+The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corner from its own block runs on the extracted core (`benches/model_chain.sp`, `model_ota.sp`, `model_noise.sp`), runs the thd100 bench's tracking half (`benches/model_thd100.sp`), and prints the model's THD at 100 Hz against the transistors' (row model_thd100, at most 3 dB apart), its peak SNDR and its dynamic range at every code and both tones. Its 117 records of 2^16 samples take under 20 s a corner.
 
 ## Planted faults
 

@@ -1,44 +1,70 @@
 * Break-before-make driver. hi follows in and lo its inverse, and each arm's NOR waits for the
-* other arm's last stage, so a switch closes only after its partner has opened.
+* other arm's last stage, so a switch closes only after its partner has opened. The PMOS are
+* 0.15 um long, which halves their off current at fast_hot.
 .subckt nonoverlap in hi hi_n lo lo_n vdd vss
 
 * INPUT
 xinn in_n in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinp in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinp in_n in vdd vdd sg13_lv_pmos w=1u l=0.15u
 
 * HIGH ARM
+* An RC line sets the delay, because long-channel stages tunnel tens of nA through their gates
+* at fast_hot.
 xhnora high in_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhnorb high lo vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhnorc highm in_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-xhnord high lo highm vdd sg13_lv_pmos w=2u l=0.13u
-xhd1n highd1 high vss vss sg13_lv_nmos w=0.5u l=10u   ; long stages set the gap
-xhd1p highd1 high vdd vdd sg13_lv_pmos w=1u l=10u
-xhd2n highd2 highd1 vss vss sg13_lv_nmos w=0.5u l=10u
-xhd2p highd2 highd1 vdd vdd sg13_lv_pmos w=1u l=10u
-xhd3n highd3 highd2 vss vss sg13_lv_nmos w=0.5u l=10u   ; load of the second stage
-xhd3p highd3 highd2 vdd vdd sg13_lv_pmos w=1u l=10u
-xhbn hi_n highd2 vss vss sg13_lv_nmos w=1u l=0.13u
-xhbp hi_n highd2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xhon hi hi_n vss vss sg13_lv_nmos w=2u l=0.13u
-xhop hi hi_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xhnorc highm in_n vdd vdd sg13_lv_pmos w=2u l=0.15u
+xhnord high lo highm vdd sg13_lv_pmos w=2u l=0.15u
+xhr high highd vss rhigh w=0.5u l=17u b=9 ps=1u   ; 0.54 MOhm, with xhc a gap of about 70 ns at typ
+xhc highd vss cap_cmim w=10u l=10u   ; 0.15 pF
+xhsn highs highd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhsp highs highd vdd vdd sg13_lv_pmos w=1u l=0.15u
+xhbn highb highs vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhbp highb highs vdd vdd sg13_lv_pmos w=1u l=0.15u
+xhdn hi_n highb vss vss sg13_lv_nmos w=1u l=0.13u
+xhdp hi_n highb vdd vdd sg13_lv_pmos w=2u l=0.15u
+xhon hi hi_n vss vss sg13_lv_nmos w=1u l=0.13u
+xhop hi hi_n vdd vdd sg13_lv_pmos w=2u l=0.15u
 
 * LOW ARM
 xlnora low in vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlnorb low hi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlnorc lowm in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlnord low hi lowm vdd sg13_lv_pmos w=2u l=0.13u
-xld1n lowd1 low vss vss sg13_lv_nmos w=0.5u l=10u
-xld1p lowd1 low vdd vdd sg13_lv_pmos w=1u l=10u
-xld2n lowd2 lowd1 vss vss sg13_lv_nmos w=0.5u l=10u
-xld2p lowd2 lowd1 vdd vdd sg13_lv_pmos w=1u l=10u
-xld3n lowd3 lowd2 vss vss sg13_lv_nmos w=0.5u l=10u
-xld3p lowd3 lowd2 vdd vdd sg13_lv_pmos w=1u l=10u
-xlbn lo_n lowd2 vss vss sg13_lv_nmos w=1u l=0.13u
-xlbp lo_n lowd2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlon lo lo_n vss vss sg13_lv_nmos w=2u l=0.13u
-xlop lo lo_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlnorc lowm in vdd vdd sg13_lv_pmos w=2u l=0.15u
+xlnord low hi lowm vdd sg13_lv_pmos w=2u l=0.15u
+xlr low lowd vss rhigh w=0.5u l=17u b=9 ps=1u
+xlc lowd vss cap_cmim w=10u l=10u
+xlsn lows lowd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlsp lows lowd vdd vdd sg13_lv_pmos w=1u l=0.15u
+xlbn lowb lows vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlbp lowb lows vdd vdd sg13_lv_pmos w=1u l=0.15u
+xldn lo_n lowb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xldp lo_n lowb vdd vdd sg13_lv_pmos w=1u l=0.15u
+xlon lo lo_n vss vss sg13_lv_nmos w=1u l=0.13u
+xlop lo lo_n vdd vdd sg13_lv_pmos w=2u l=0.15u
 
 .ends nonoverlap
+
+* Rising-edge delay for the cross bits. A falling in passes at once through the NOR.
+.subckt risedelay in out vdd vss
+
+* INPUT
+xinn in_n in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinp in_n in vdd vdd sg13_lv_pmos w=1u l=0.15u
+
+* RAMP
+xchg ramp in_n vdd vdd sg13_lv_pmos w=0.5u l=30u   ; about 0.5 uA, mid-supply 0.3 to 0.6 us after in rises
+xclr ramp in_n vss vss sg13_lv_nmos w=0.5u l=0.13u   ; clears the ramp within a few ns
+xcap ramp vss cap_cmim w=14u l=14u   ; 0.29 pF
+xsn ramp_n ramp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsp ramp_n ramp vdd vdd sg13_lv_pmos w=1u l=0.15u
+xpull ramp ramp_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; lifts a tripped ramp to VDD, else xsn and xsp conduct for microseconds
+
+* OUTPUT
+xna out in_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnb out ramp_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnc outm in_n vdd vdd sg13_lv_pmos w=2u l=0.15u
+xnd out ramp_n outm vdd sg13_lv_pmos w=2u l=0.15u
+
+.ends risedelay
 
 .subckt capbank outp outn sump sumn g0 g1 g0b g1b topb crossb topc crossc vdd vss
 
@@ -54,11 +80,14 @@ xwg1b g1b vss cparasitic c=20f
 
 * SWITCH DRIVERS
 * The gate lines run along the switch rows, away from the summing-node straps. Only the
-* S_top gates are unavoidably next to a summing node.
+* S_top gates are unavoidably next to a summing node. A rising cross bit acts 0.4 to 0.8 us
+* late, so that a join on the same clock edge closes its S_top before the leave begins.
 xdtopb topb stopb stopb_n sshortb sshortb_n vdd vss nonoverlap
-xdcrossb crossb scrossb scrossb_n soutb soutb_n vdd vss nonoverlap
+xdelb crossb crossbd vdd vss risedelay
+xdcrossb crossbd scrossb scrossb_n soutb soutb_n vdd vss nonoverlap
 xdtopc topc stopc stopc_n sshortc sshortc_n vdd vss nonoverlap
-xdcrossc crossc scrossc scrossc_n soutc soutc_n vdd vss nonoverlap
+xdelc crossc crosscd vdd vss risedelay
+xdcrossc crosscd scrossc scrossc_n soutc soutc_n vdd vss nonoverlap
 xwstopb stopb vss cparasitic c=30f   ; gate lines to both sides
 xwsshortb sshortb vss cparasitic c=30f
 xwscrossb scrossb vss cparasitic c=15f   ; one switch, between the sides

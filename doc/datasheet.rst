@@ -160,9 +160,10 @@ comes from:
 
 A range gives the least and greatest of several values at one corner (codes, instances, or
 mismatch samples with their count). The limits of the rows in ``signoff/preamp.limits.toml`` are
-the specification's. Rows prtrack_loop, prtrack_saturation, prtrack_legs, bbm_gap, ota_gain,
-booster_pm, output_cm_rest, cmfb_error, pr_baseline_r and the printed rows of the model, the
-gate overshoot and the supply rejection are the project's own. A stretch row is printed and
+the specification's. Rows prtrack_loop, prtrack_saturation, prtrack_legs, bbm_gap,
+cross_delay_min, cross_delay_max, cross_after_join, ron_b, ron_c, ota_gain, booster_pm,
+output_cm_rest, cmfb_error, pr_baseline_r and the printed rows of the model, the gate overshoot,
+the cap bank's currents and the supply rejection are the project's own. A stretch row is printed and
 gates nothing.
 
 .. include:: datasheet_tables.rst
@@ -280,9 +281,17 @@ on the block alone. The pictures are written by ``doc/layout_pictures.py`` (``ma
 
    Baseline pseudo-resistor.
 
-The gain decode is two inverters and two weak pull-downs inside the cap bank, and each switch
-pair of groups B and C has a break-before-make driver of its own, all simulated as transistors in
-every row. The least gap between the two switches of a pair is row bbm_gap.
+The cap bank stays a schematic with estimated wire loads and is simulated as transistors in every
+row. Groups B and C switch through S_top on the summing-node side and a wide transmission gate
+S_out on the output side, which together stay within 520 ohm (B) and 350 ohm (C) over the
+0.9 Vpp swing at every corner (rows ron_b and ron_c). The wide S_out conducts only while its group
+is active, and a 1/2 um keeper holds a parked group's bottom plates on the outputs. Each summing
+node also takes an off copy of the other side's S_top, so the leakage of the parked S_top is
+common to both summing nodes (printed rows park_leak_low, park_leak_high and park_leak_diff).
+Each switch pair has a break-before-make driver with an RC line in each arm, judged at each
+switch's own threshold (row bbm_gap), and the cross bits rise 0.4 to 0.8 us late, so that a join
+and a leave on one clock edge join first (rows cross_delay_min, cross_delay_max and
+cross_after_join).
 
 The gain sequencer ``gainseq`` (``rtl/gainseq.sv``) is judged on its own and does not yet drive
 the cap bank. Its Icarus testbenches check it against a reference model over fixed-seed random

@@ -6,7 +6,9 @@ specification and the plan. The first review gave findings R1 to R12, whose fixe
 architecture. The second gave S1 to S3. The built schematic was then reviewed by running the
 benches at the crossings of the specification's ranges and under mismatch, which gave T1 to T5.
 The plan of the glitch-free gain change was reviewed by hand (U1 to U4), and the drawn core was
-run at limits and mode changes (V1 to V6). Each row names the failing case, its severity, the fix
+run at limits and mode changes (V1 to V6). The landed switched cap bank was run on the extracted
+core at the top of the swing, at code 0 and against its own timing budgets (X1 to X5), and the plan
+of the pre-set chain banks added W4 for the cap bank's drivers. Each row names the failing case, its severity, the fix
 we took and the bench or row that covers it. "Row" means a row of the specification's limits
 judged by ``signoff run`` at every corner unless the row names fewer.
 
@@ -242,3 +244,53 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - noise
      - Group A is wired to the summing node with no switch.
      - Row noise_g15p6 at every corner.
+   * - X1
+     - S_top plus S_out reach 3.3 kOhm (group C) and 5.7 kOhm (group B) near the top of a 0.9 Vpp
+       swing at slow_cold, against 350 and 520 ohm. Every switch is a single finger 13 to 40 um
+       wide, and S_out's PMOS sits in a well on VDD.
+     - breaks the series-resistance budget tenfold
+     - Fingers of at most 10 um, S_out's PMOS in a well of its own on its output, S_out 40/160 um
+       (B) and 60/240 um (C), S_top 10 um (B) and 16 um (C). ``capbank_ron`` gives 417 and 275 ohm
+       at slow_cold.
+     - Rows ron_b and ron_c (bench ``capbank_ron``) at every corner, and the planted fault
+       ``sout_well_on_vdd.patch``. Row stability_diff with its step at the full-scale peak.
+   * - X2
+     - Supply rejection is quoted at 15.6 dB only, with ideal bias currents.
+     - quoted where it looks best
+     - SUPPLY_FIX
+     - SUPPLY_COVER
+   * - X3
+     - The direct mode's 35 ms wait has no margin: 32.2 ms at full scale, about 34.8 ms with the
+       corner's mismatch spread.
+     - wait without margin
+     - WAIT_FIX
+     - WAIT_COVER
+   * - X4
+     - The conducting S_top of B and C tunnel 0.51 nA into each summing node at fast_hot, and a
+       parked S_top leaks 14 to 41 pA that follows the signal. ``thd1k_g15p6`` at fast_hot fell
+       from -98.3 to -89.3 dB.
+     - costs THD at code 3, and an estimated 3.6 uV of input noise at 0 dB
+     - S_top narrower (10 and 16 um against 13.33 and 20 um). Each summing node takes an off copy
+       of the other side's S_top, so the parked leak is common to both nodes. The wide S_out,
+       whose gate tunnelling into the output cost a further 5 dB, conducts only while its group is
+       active, and a 1/2 um keeper holds parked bottom plates. ``thd1k_g15p6`` at fast_hot reads
+       -98.7 dB.
+     - Rows thd1k_g15p6 and thd1k_g0 at every corner. Printed rows sum_gate_current,
+       park_leak_low, park_leak_high, park_leak_diff and park_leak_diff_mismatch
+       (``capbank_ron``).
+   * - X5
+     - The gap row judges break-before-make at VDD/2, but a PMOS half conducts only below about
+       0.2 V and hi_n falls in 12 ns straight from the slow delay node.
+     - the 5 ns floor proves little
+     - ``capbank_bbm`` judges each switch from its terminal voltages against a VT measured in the
+       deck at the corner. hi_n and lo_n are buffered, and the delay lines are RC lines.
+     - Row bbm_gap at every corner (43 to 105 ns) and the planted fault ``bbm_bypassed.patch``.
+   * - W4
+     - Between codes 1 and 2, one clock period with Cf at 12 Cu leaves about 1.2 LSB at full scale
+       at code 2.
+     - breaks the 1 LSB budget of a gain change
+     - The join and leave step 1 share a clock edge, and the rising edge of each group's cross
+       bit is delayed by 0.4 to 0.8 us in the cap bank (``risedelay``), so the join acts first.
+     - Rows cross_delay_min, cross_delay_max and cross_after_join (``capbank_bbm``), and the
+       planted fault ``cross_delay_bypassed.patch``. The change itself waits for the sequencer
+       in the top level (gain_step, pending).

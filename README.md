@@ -124,7 +124,7 @@ Group A (2 Cu a side) is wired to the summing node with no switch. Groups B and 
 | S_cross | P and N bottom plates, one a group | transmission gate | off | on | on | off |
 | S_short | bottom plate and top plate | NMOS, 0.5/2 um | off | off | on | on |
 
-A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other. S_top and S_out take the 0.9 Vpp swing with at most 520 ohm in series for group B and 350 ohm for group C at every corner (rows ron_b and ron_c). Every switch is drawn in fingers of at most 10 um, and the PMOS half of S_out and S_keep sits in an n-well of its own on its output, away from the summing nodes. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them.
+A driver cell for each bit (`nonoverlap` in `circuits/capbank.spice`) opens one switch of its pair before it closes the other, with an RC line in each arm (row bbm_gap judges each switch at its own threshold). The cross bits pass a rising-edge delay (`risedelay`) of 0.4 to 0.8 us first, so that when one group joins and the other starts to leave on the same clock edge, as between codes 1 and 2, the join acts first and Cf stays at 12 Cu only for that delay, not for a clock period (rows cross_delay_min, cross_delay_max and cross_after_join). S_top and S_out take the 0.9 Vpp swing with at most 520 ohm in series for group B and 350 ohm for group C at every corner (rows ron_b and ron_c). Every switch is drawn in fingers of at most 10 um, and the PMOS half of S_out and S_keep sits in an n-well of its own on its output, away from the summing nodes. Only NMOS touch the summing nodes, so no n-well junction or PMOS gate leaks onto them.
 
 Two effects that the first switched bank showed at 1 kHz are designed out:
 
@@ -186,6 +186,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 |---|---|---|
 | `c_switch_polarity.patch` | group C's top bit takes the raw G1 pin in place of its decoded inverse | gain_g0 |
 | `bbm_bypassed.patch` | the high arm of the switch driver skips its delay line, so S_top and S_cross close as their partners open | bbm_gap |
+| `cross_delay_bypassed.patch` | group C's cross driver takes the raw bit and skips its rising-edge delay, so a leave on the edge of a join acts first | cross_after_join |
+| `sout_well_on_vdd.patch` | the PMOS halves of the wide S_out have their n-well on VDD, as a standard transmission gate would | ron_b |
 | `leave_before_join.patch` | the sequencer starts a leave before the join of the same change, so codes 1 and 2 pass through code 3 | gainseq_failures |
 | `boosters_joined.patch` | both boosters of `core` drive one net, so the cascodes lose their boost for a differential signal | ota_gain |
 | `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |

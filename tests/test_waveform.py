@@ -75,6 +75,37 @@ def test_overshoot_worst_step(record, figures, zetas):
     assert found["os"] == pytest.approx(peak_overshoot(0.4), abs=0.05)
 
 
+@pytest.mark.parametrize("zetas", [(0.6, 0.3), (0.3, 0.6)])
+def test_overshoot_worst_case(record, figures, zetas):
+    time, rest = stepped([(1e-3, 0.01, zetas[0])])
+    _, peak = stepped([(1.2e-3, 0.01, zetas[1])])
+    path = record("time", time, rest=rest, peak=peak - 0.45)
+    found = figures("overshoot", path, "--signal", "rest", "--steps", "1e-3", "--case", "rest_os",
+                    "--signal", "peak", "--steps", "1.2e-3", "--case", "peak_os", "--name", "os")
+    assert found["rest_os"] == pytest.approx(peak_overshoot(zetas[0]), abs=0.05)
+    assert found["peak_os"] == pytest.approx(peak_overshoot(zetas[1]), abs=0.05)
+    assert found["os"] == pytest.approx(peak_overshoot(0.3), abs=0.05)
+
+
+def test_overshoot_case_without_step_fails_whole(record, fails):
+    time, rest = stepped([(1e-3, 0.01, 0.6)])
+    path = record("time", time, rest=rest, flat=np.full_like(time, 0.45))
+    assert "no height" in fails("overshoot", path, "--signal", "rest", "--steps", "1e-3",
+                                "--case", "rest_os", "--signal", "flat", "--steps", "1e-3",
+                                "--case", "flat_os", "--name", "os")
+
+
+@pytest.mark.parametrize("extra", [
+    ["--signal", "peak"],
+    ["--steps", "1e-3", "--case", "rest_os"],
+    ["--signal", "peak", "--steps", "1e-3", "--case", "rest_os"],
+    ["--signal", "peak", "--steps", "1e-3", "--minus", "rest"]])
+def test_overshoot_unpaired_cases_refused(record, fails, extra):
+    time, rest = stepped([(1e-3, 0.01, 0.6)])
+    path = record("time", time, rest=rest, peak=rest)
+    fails("overshoot", path, "--signal", "rest", "--steps", "1e-3", *extra, "--name", "os")
+
+
 def test_overdamped_step_is_zero(record, figures):
     time = uneven_time(2e-3, 4000)
     values = 0.45 + 0.1 * (1 - np.exp(-np.clip(time - 1e-3, 0, None) / 20e-6))

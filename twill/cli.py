@@ -89,9 +89,21 @@ def run_function(arguments):
 
 
 def run_overshoot(arguments):
+    signals, steps, cases = arguments.signal, arguments.steps, arguments.case
+    if len(steps) != len(signals):
+        raise MeasurementError(f"{len(signals)} signals but {len(steps)} lists of steps")
+    if cases and len(cases) != len(signals):
+        raise MeasurementError(f"{len(signals)} signals but {len(cases)} case names")
+    if arguments.minus is not None and len(signals) > 1:
+        raise MeasurementError("--minus takes a single --signal")
+
     record = read_record(arguments.file)
-    values = record.difference(arguments.signal, arguments.minus)
-    report(arguments.name, waveform.worst_overshoot(record.scale, values, arguments.steps))
+    worst = [
+        waveform.worst_overshoot(record.scale, record.difference(signal, arguments.minus), times)
+        for signal, times in zip(signals, steps)]
+    for case, value in zip(cases, worst):
+        report(case, value)
+    report(arguments.name, max(worst))
 
 
 def run_settle(arguments):
@@ -214,9 +226,11 @@ def build_parser():
     function.add_argument("--window", type=gain_window, action="append", required=True)
 
     overshoot = command("overshoot", run_overshoot, "worst step overshoot in percent")
-    overshoot.add_argument("--signal", required=True)
+    overshoot.add_argument("--signal", action="append", required=True)
     overshoot.add_argument("--minus")
-    overshoot.add_argument("--steps", type=number_list, required=True)
+    overshoot.add_argument("--steps", type=number_list, action="append", required=True)
+    overshoot.add_argument("--case", action="append", default=[],
+                           help="figure name of each signal's own worst, in --signal order")
 
     settle = command("settle", run_settle, "time to settle within a band")
     settle.add_argument("--signal", action="append", required=True)

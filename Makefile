@@ -61,10 +61,10 @@ rtl-bench:
 flow:
 	sh flow/run.sh
 
-# Wait after a code change in direct mode, at slow_hot. Its configuration stays out of
-# signoff/, so CI never runs it.
+# Wait after a code change in direct mode, at slow_hot, nominal and with mismatch samples.
+# Its configuration stays out of signoff/, so CI never runs it.
 wait: setup extracted
-	signoff sim benches/direct.toml direct_wait --corner slow_hot --out build/wait
+	signoff sim benches/direct.toml direct_wait --corner slow_hot -j $(JOBS) --out build/wait
 
 # Tables and plots from the last signoff run of every configuration. RUN names that run in print.
 datasheet: setup

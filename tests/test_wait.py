@@ -109,6 +109,57 @@ def test_deviation_worst_of_both_signs(record, figures, heights):
     assert found["error_mv"] == pytest.approx(5.0, rel=1e-6)
 
 
+# REFERENCE FROM A SECOND RUN
+
+FULL_SCALE = 0.45
+
+
+def own_runs(record, error, signal_steps=9000, reference_steps=8500, reference_stop=85e-3):
+    time = uneven_time(85e-3, signal_steps, seed=2)
+    outp, outn = pair(FULL_SCALE * np.sin(2 * np.pi * 1e3 * time) + error(time))
+    signal = record("time", time, outp=outp, outn=outn)
+    held = uneven_time(reference_stop, reference_steps, seed=3)
+    refp, refn = pair(FULL_SCALE * np.sin(2 * np.pi * 1e3 * held), common=0.43)
+    return signal, record("time", held, outp=refp, outn=refn)
+
+
+SELF = ["--signal", "outp", "--minus", "outn", "--ref", "outp", "--ref-minus", "outn"]
+
+
+def test_wait_against_second_run(record, figures):
+    signal, reference = own_runs(record, lambda time: decay(time, 0.362))
+    found = figures("wait", signal, *SELF, "--ref-file", reference, "--band", BAND,
+                    "--from", CHANGE, "--name", "wait_s")
+    assert found["wait_s"] == pytest.approx(TAU * np.log(0.362 / BAND), rel=1e-3)
+
+
+def test_second_run_resampled_smoothly(record, figures):
+    # about 10 us steps, where straight lines would leave about 0.2 mV on the tone
+    signal, reference = own_runs(record, lambda time: 0 * time)
+    found = figures("deviation", signal, *SELF, "--ref-file", reference, "--from", CHANGE,
+                    "--scale", 1e3, "--name", "error_mv")
+    assert found["error_mv"] < 0.01
+
+
+def test_short_second_run_refused(record, fails):
+    signal, reference = own_runs(record, lambda time: decay(time, 0.362), reference_stop=80e-3)
+    assert "reference covers" in fails("wait", signal, *SELF, "--ref-file", reference,
+                                       "--band", BAND, "--from", CHANGE, "--name", "wait_s")
+
+
+def test_missing_second_run_refused(record, fails, tmp_path):
+    signal, _ = own_runs(record, lambda time: decay(time, 0.362))
+    assert "no such file" in fails("wait", signal, *SELF, "--ref-file", tmp_path / "none.dat",
+                                   "--band", BAND, "--from", CHANGE, "--name", "wait_s")
+
+
+def test_second_run_without_column_refused(record, fails):
+    signal, reference = own_runs(record, lambda time: decay(time, 0.362))
+    assert "no column refp" in fails("deviation", signal, "--signal", "outp", "--minus", "outn",
+                                     "--ref", "refp", "--ref-file", reference, "--from", CHANGE,
+                                     "--name", "error_mv")
+
+
 # INPUTS
 
 def test_missing_reference_refused(record, fails):

@@ -120,9 +120,14 @@ def run_settle(arguments):
 
 def tracking_error(arguments):
     record = read_record(arguments.file)
-    error = (record.difference(arguments.signal, arguments.minus)
-             - record.difference(arguments.ref, arguments.ref_minus))
-    return record.scale, error
+    signal = record.difference(arguments.signal, arguments.minus)
+    if arguments.ref_file is None:
+        return record.scale, signal - record.difference(arguments.ref, arguments.ref_minus)
+
+    other = read_record(arguments.ref_file)
+    reference = waveform.resample(
+        other.scale, other.difference(arguments.ref, arguments.ref_minus), record.scale)
+    return record.scale, signal - reference
 
 
 def run_wait(arguments):
@@ -244,6 +249,7 @@ def build_parser():
         sub.add_argument("--minus")
         sub.add_argument("--ref", required=True)
         sub.add_argument("--ref-minus")
+        sub.add_argument("--ref-file", help="record of the reference, if not the signal's own")
         sub.add_argument("--from", dest="start", type=float, required=True)
         return sub
 

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from twill.records import MeasurementError
 
@@ -30,6 +31,18 @@ def window(time, values, start, stop):
     # ngspice can repeat a time point at a breakpoint
     keep = np.concatenate((np.diff(window_time) > 0, [True]))
     return window_time[keep], window_values[keep]
+
+
+def resample(time, values, onto):
+    """Values of a smooth waveform at other time points, by a cubic spline through its own.
+    Linear interpolation would leave about 0.2 mV on a full-scale 1 kHz tone at 10 us steps."""
+    slack = EDGE_TOLERANCE * (time[-1] - time[0])
+    if onto[0] < time[0] - slack or onto[-1] > time[-1] + slack:
+        raise MeasurementError(
+            f"the reference covers {time[0]:g} to {time[-1]:g} s,"
+            f" not all of {onto[0]:g} to {onto[-1]:g} s")
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    return CubicSpline(time[keep], values[keep])(onto)
 
 
 def trapezoid_weights(time):

@@ -89,9 +89,21 @@ def run_function(arguments):
 
 
 def run_overshoot(arguments):
+    signals, steps, cases = arguments.signal, arguments.steps, arguments.case
+    if len(steps) != len(signals):
+        raise MeasurementError(f"{len(signals)} signals but {len(steps)} lists of steps")
+    if cases and len(cases) != len(signals):
+        raise MeasurementError(f"{len(signals)} signals but {len(cases)} case names")
+    if arguments.minus is not None and len(signals) > 1:
+        raise MeasurementError("--minus takes a single --signal")
+
     record = read_record(arguments.file)
-    values = record.difference(arguments.signal, arguments.minus)
-    report(arguments.name, waveform.worst_overshoot(record.scale, values, arguments.steps))
+    worst = [
+        waveform.worst_overshoot(record.scale, record.difference(signal, arguments.minus), times)
+        for signal, times in zip(signals, steps)]
+    for case, value in zip(cases, worst):
+        report(case, value)
+    report(arguments.name, max(worst))
 
 
 def run_settle(arguments):
@@ -108,9 +120,14 @@ def run_settle(arguments):
 
 def tracking_error(arguments):
     record = read_record(arguments.file)
-    error = (record.difference(arguments.signal, arguments.minus)
-             - record.difference(arguments.ref, arguments.ref_minus))
-    return record.scale, error
+    signal = record.difference(arguments.signal, arguments.minus)
+    if arguments.ref_file is None:
+        return record.scale, signal - record.difference(arguments.ref, arguments.ref_minus)
+
+    other = read_record(arguments.ref_file)
+    reference = waveform.resample(
+        other.scale, other.difference(arguments.ref, arguments.ref_minus), record.scale)
+    return record.scale, signal - reference
 
 
 def run_wait(arguments):
@@ -214,9 +231,11 @@ def build_parser():
     function.add_argument("--window", type=gain_window, action="append", required=True)
 
     overshoot = command("overshoot", run_overshoot, "worst step overshoot in percent")
-    overshoot.add_argument("--signal", required=True)
+    overshoot.add_argument("--signal", action="append", required=True)
     overshoot.add_argument("--minus")
-    overshoot.add_argument("--steps", type=number_list, required=True)
+    overshoot.add_argument("--steps", type=number_list, action="append", required=True)
+    overshoot.add_argument("--case", action="append", default=[],
+                           help="figure name of each signal's own worst, in --signal order")
 
     settle = command("settle", run_settle, "time to settle within a band")
     settle.add_argument("--signal", action="append", required=True)
@@ -230,6 +249,7 @@ def build_parser():
         sub.add_argument("--minus")
         sub.add_argument("--ref", required=True)
         sub.add_argument("--ref-minus")
+        sub.add_argument("--ref-file", help="record of the reference, if not the signal's own")
         sub.add_argument("--from", dest="start", type=float, required=True)
         return sub
 

@@ -14,8 +14,8 @@ xhnora high in_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhnorb high lo vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhnorc highm in_n vdd vdd sg13_lv_pmos w=2u l=0.15u
 xhnord high lo highm vdd sg13_lv_pmos w=2u l=0.15u
-xhr high highd vss rhigh w=0.5u l=17u b=9 ps=1u   ; 0.54 MOhm, with xhc a gap of about 70 ns at typ
-xhc highd vss cap_cmim w=10u l=10u   ; 0.15 pF
+xhr high highd vss rppd w=0.5u l=25u b=9 ps=1u   ; 135 kOhm, with xhc a gap of about 70 ns at typ
+xhc highd vss cap_cmim w=20u l=20u   ; 0.6 pF
 xhsn highs highd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhsp highs highd vdd vdd sg13_lv_pmos w=1u l=0.15u
 xhbn highb highs vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -30,8 +30,8 @@ xlnora low in vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlnorb low hi vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlnorc lowm in vdd vdd sg13_lv_pmos w=2u l=0.15u
 xlnord low hi lowm vdd sg13_lv_pmos w=2u l=0.15u
-xlr low lowd vss rhigh w=0.5u l=17u b=9 ps=1u
-xlc lowd vss cap_cmim w=10u l=10u
+xlr low lowd vss rppd w=0.5u l=25u b=9 ps=1u
+xlc lowd vss cap_cmim w=20u l=20u
 xlsn lows lowd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlsp lows lowd vdd vdd sg13_lv_pmos w=1u l=0.15u
 xlbn lowb lows vss vss sg13_lv_nmos w=0.5u l=0.13u

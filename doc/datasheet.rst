@@ -307,11 +307,11 @@ Gain change
    The gain pins act at once (direct mode). A feedback group that leaves takes its charge with
    it, so a code change under signal leaves a step at the output that decays with the high-pass
    time constant. Bench ``direct_wait`` (``make wait``) changes code 0 to 3 at the positive peak
-   of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, against
-   an instance held at code 3. The error is 181 mV (206 LSB) 200 us after the pin edge and stays
-   within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (``make wait``
-   at commit 3b61c83). A tone at full scale would need about 3.7 ms more, an estimate from that
-   time constant, so the system must allow 35 ms after a code change before it uses the output.
+   of a full-scale 1 kHz tone at slow_hot, the corner with the lowest high-pass corner, against
+   the same instance run again at code 3. The error is 362 mV (412 LSB) 200 us after the pin
+   edge, and the output stays within 1 LSB (0.88 mV) from 32.4 ms on, or 32.0 to 34.8 ms over
+   five fixed-seed mismatch samples (``make wait`` at commit d07a872). The system must allow
+   40 ms after a code change before it uses the output.
    Bench ``function`` dwells 25 ms at each code and judges the last 5 ms (rows function_typ and
    function), and changes codes at whole periods of its tone. The cap bank already holds the
    switches that pass a leaving group's charge to the groups that stay, but the sequencer that

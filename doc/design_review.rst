@@ -263,8 +263,10 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - The direct mode's 35 ms wait has no margin: 32.2 ms at full scale, about 34.8 ms with the
        corner's mismatch spread.
      - wait without margin
-     - WAIT_FIX
-     - WAIT_COVER
+     - ``direct_wait`` runs at full scale, against the same instance run again at code 3, nominal
+       and with five fixed-seed mismatch samples at slow_hot: 32.0 to 34.8 ms. The documents now
+       allow 40 ms.
+     - ``make wait`` (``benches/direct.toml``, not in CI), at commit d07a872.
    * - X4
      - The conducting S_top of B and C tunnel 0.51 nA into each summing node at fast_hot, and a
        parked S_top leaks 14 to 41 pA that follows the signal. ``thd1k_g15p6`` at fast_hot fell

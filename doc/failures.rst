@@ -582,3 +582,21 @@ Sequencer timing constraints
 - **Fix:** G0, G1 and RSTN get an input delay of 0, a one-period maximum delay and no hold check,
   and the derate is set in two commands. ``flow/slack.tcl`` fails the run if ``check_setup``
   reports anything.
+
+Supply rejection at code 0
+--------------------------
+
+- **Failed:** with IBIAS and ITUNE from PMOS mirrors on VDD and both codes run, ``psrr`` gives
+  59.2 to 79.2 dB at 217 Hz over 20 fixed-seed samples at typ, worst at code 0 in 16 of them,
+  against the 65 dB aimed at (``signoff sim signoff/preamp.toml psrr --corner typ --samples 20``
+  at commit 9941091, whose cap bank is that of 5be64d7).
+- **Cause:** VCM_REF is 0.366 VDD, so the output common mode follows the ripple, and the
+  mismatch of the chains turns the common-mode current into the summing nodes into a
+  differential signal. The rejection is about 13 dB better at 1 kHz, as a current through the
+  chains into the summing nodes would be, and the path costs most at code 0, where Cf equals
+  Cin. For the worst sample, bias currents made ideal again moved the figure by 0.02 dB, while
+  the top resistor of the VCM_REF divider on a quiet supply raised it from 59.2 to 70.0 dB at
+  code 0 (scratch copies of the deck with the same seed, not kept in the project).
+- **Fix:** none in this stage. VCM_REF tracks VDD by design, and a reference filtered against
+  ripple needs a change to the drawn CMFB. The rows are printed, and the datasheet quotes the
+  worst code and sample.

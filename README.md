@@ -133,7 +133,7 @@ Two effects that the first switched bank showed at 1 kHz are designed out:
 
 The states (1, 1) and (0, 1) lift both bottom plates of a leaving group off their outputs and join them, so that its differential charge passes to the groups that stay. They are for the gain sequencer below, which does not drive the cap bank in the top level yet.
 
-Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a 1 kHz tone at -6 dBFS at slow_hot, the corner with the lowest high-pass corner, and compares the output with an instance held at code 3: the error is 181 mV (206 LSB) 200 us after the pin edge and stays within 1 LSB (0.88 mV) from 28.6 ms on, decaying with a time constant of 5.3 ms (`make wait` at commit 3b61c83). A tone at full scale, twice as large, would need about 3.7 ms more, an estimate from that time constant that was not simulated. We therefore allow 35 ms after a code change before the output is used.
+Today the state bits are decoded straight from the pins (direct mode): `top` is the decoded inverse of the group's pin and `cross` is held low. A group that leaves then takes its charge with it, and the output keeps a step that decays with the high-pass time constant, as in the first design. Bench `direct_wait` (`make wait`) changes code 0 to 3 at the positive peak of a full-scale 1 kHz tone (0.9 Vpp differential at code 3) at slow_hot, the corner with the lowest high-pass corner, and compares the output with the same instance run again with its pins held at code 3, so that both runs share one mismatch draw. The error is 362 mV (412 LSB) 200 us after the pin edge, and the output stays within 1 LSB (0.88 mV) from 32.4 ms on, or 32.0 to 34.8 ms over five fixed-seed mismatch samples (`make wait` at commit d07a872). We therefore allow 40 ms after a code change before the output is used.
 
 ## Gain sequencer
 

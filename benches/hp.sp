@@ -48,14 +48,14 @@ c4p o4p 0 2p
 c4n o4n 0 2p
 
 * OPERATING POINT GUESS
-* The summing nodes hang on gigaohm chains, so the solver is started near the output CM.
-.nodeset v(o0p)={0.366*vdd} v(o0n)={0.366*vdd} v(x0.sump)={0.366*vdd} v(x0.sumn)={0.366*vdd}
-.nodeset v(o1p)={0.366*vdd} v(o1n)={0.366*vdd} v(x1.sump)={0.366*vdd} v(x1.sumn)={0.366*vdd}
-.nodeset v(o2p)={0.366*vdd} v(o2n)={0.366*vdd} v(x2.sump)={0.366*vdd} v(x2.sumn)={0.366*vdd}
-.nodeset v(o3p)={0.366*vdd} v(o3n)={0.366*vdd} v(x3.sump)={0.366*vdd} v(x3.sumn)={0.366*vdd}
-.nodeset v(o4p)={0.366*vdd} v(o4n)={0.366*vdd} v(x4.sump)={0.366*vdd} v(x4.sumn)={0.366*vdd}
+* Every node starts at the operating point of this deck at typ, so Newton converges directly in a
+* few iterations instead of the configuration's gmin stepping (slow_cold is too far off and falls
+* back to it). The Sparse solver applies each nodeset by a search of the whole matrix, KLU does not.
+.include hp_guess.inc
+.options klu noopiter=0
 
 .control
+save o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n
 ac dec 40 1 10k
 let m0 = mag(v(o0p) - v(o0n))
 let m1 = mag(v(o1p) - v(o1n))

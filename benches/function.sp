@@ -29,7 +29,7 @@ con outn 0 2p
 
 .control
 save inp inn outp outn
-tran 10u 100m 0 10u
+tran 20u 100m 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(inp) v(inn) v(outp) v(outn)

@@ -24,7 +24,7 @@ alterparam inv_gain = $&inv_gain_new
 alterparam amp_base = $&amp_base_new
 reset
 save outp outn basep basen
-tran 10u 60m 39.5m 10u
+tran 20u 60m 39.5m 20u
 set wr_singlescale
 set wr_vecnames
 wrdata thd100.dat v(outp) v(outn) v(basep) v(basen)

@@ -30,7 +30,7 @@ let amp_new = 0.2 / mag(v(outp) - v(outn))
 alterparam amp = $&amp_new
 reset
 save outp outn
-tran 2.5u 22m 19.8m 2.5u
+tran 5u 22m 19.8m 5u
 set wr_singlescale
 set wr_vecnames
 wrdata thd1k.dat v(outp) v(outn)

@@ -9,7 +9,7 @@ LAYOUTS := ota cmfb prtrack pr_baseline
 JOBS ?= 2
 RUN ?=
 
-.PHONY: all setup layout extracted pictures typ curves wait rtl-bench flow datasheet test check clean
+.PHONY: all setup layout extracted pictures typ curves wait guess rtl-bench flow datasheet test check clean
 
 all: typ
 
@@ -52,6 +52,12 @@ curves: setup extracted
 	signoff sim benches/curves.toml thd100_levels thd1k_levels --corner typ --samples 0 -j $(JOBS) --out build/curves
 	$(PYTHON) doc/thd_levels.py build/curves/spec/values.csv doc/thd_levels.csv \
 		"signoff sim benches/curves.toml at commit $$(git describe --always --dirty)"
+
+# Nodeset guesses of the high-pass deck, from its circuit's operating point at typ. Write them
+# again after any change to a block, because hp falls back to gmin stepping where they are stale.
+guess: setup extracted
+	signoff sim benches/guess.toml hp_op --corner typ --samples 0 --out build/guess
+	$(PYTHON) benches/nodeset.py build/guess/spec/hp_op/typ/hp_op.raw benches/hp_guess.inc
 
 # Gain sequencer testbenches in Icarus
 rtl-bench:

@@ -540,3 +540,23 @@ Sequencer timing constraints
 - **Fix:** G0, G1 and RSTN get an input delay of 0, a one-period maximum delay and no hold check,
   and the derate is set in two commands. ``flow/slack.tcl`` fails the run if ``check_setup``
   reports anything.
+
+Operating point of ``hp`` on the drawn core
+-------------------------------------------
+
+- **Failed:** CI took 221 to 230 CPU minutes against 200, and ``hp`` was the largest part of it
+  (37 of 147 simulated minutes). Each of its 24 runs found the operating point of five instances
+  at once by gmin stepping: 716 iterations at typ and 816 to 1,555 in six of the mismatch
+  samples, most of them in small steps of gmin between 1 and 0.1 uS.
+- **Cause:** direct Newton iteration needs a guess at every node of the circuit (see
+  "Operating-point cost"), and the Sparse solver applies each ``.nodeset`` by searching the whole
+  matrix. The 2,750 guesses of ``hp`` cost it 25 s of matrix loading, so guesses saved nothing.
+- **Fix:** ``benches/hp_guess.inc`` holds the operating point of the deck's circuit at typ, and
+  ``hp`` turns ``noopiter`` off and selects KLU, which applies the guesses in a fifth of that time.
+  Newton converges in 5 to 19 iterations at typ, fast_hot and slow_hot, and without gmin
+  stepping in all 20 mismatch samples. At slow_cold the guess is too far off, and after 100
+  iterations gmin stepping takes over as before. ``hp`` at typ now takes 22 s of user time in
+  place of 59 s, and no corner moves by more than 0.02 %. ``make guess`` writes the file again and
+  must be run after any change to a block: with guesses that miss the circuit's nodes (the
+  schematic run, ``--schematic``) the failed attempt and the gmin stepping after it took 113 s at
+  typ, against 47 s before.

@@ -190,6 +190,7 @@ make          # sets up and runs every bench of the specification at the typical
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
 make curves   # THD against output level at typ for the datasheet, into doc/thd_levels.csv
 make wait     # the wait after a code change in direct mode, at slow_hot, into build/wait
+make guess    # nodeset guesses of the hp deck from its operating point at typ, after any change to a block
 make rtl-bench   # the gain sequencer's Icarus testbenches
 make flow     # the gain sequencer through the stock OpenROAD flow, with its slack and routing figures
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 PER_LINE = 6
+HEADER = "* Written by benches/nodeset.py (make guess) from the operating point of benches/hp_op.sp at typ"
 
 
 class RawError(Exception):
@@ -66,7 +67,7 @@ def main(argv):
     except (OSError, RawError) as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
-    output.write_text("\n".join(nodeset_lines(voltages)) + "\n")
+    output.write_text("\n".join([HEADER] + nodeset_lines(voltages)) + "\n")
     return 0
 
 

@@ -84,7 +84,9 @@ def test_command_writes_file(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "nodeset.py"), str(source), str(target)],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    assert guesses(target.read_text().splitlines())["v(x2.mid)"] == pytest.approx(0.9)
+    written = target.read_text().splitlines()
+    assert written[0].startswith("* Written by benches/nodeset.py")
+    assert guesses(written[1:])["v(x2.mid)"] == pytest.approx(0.9)
 
 
 def test_command_fails_on_missing_file(tmp_path):

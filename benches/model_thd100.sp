@@ -8,7 +8,7 @@ let inv_gain_new = 1 / mag(v(outp) - v(outn))
 alterparam inv_gain = $&inv_gain_new
 reset
 save outp outn
-tran 10u 60m 39.5m 10u
+tran 20u 60m 39.5m 20u
 set wr_singlescale
 set wr_vecnames
 wrdata model_thd100.dat v(outp) v(outn)

@@ -55,8 +55,7 @@ xchg ramp in_n vdd vdd sg13_lv_pmos w=0.5u l=30u   ; about 0.5 uA, mid-supply 0.
 xclr ramp in_n vss vss sg13_lv_nmos w=0.5u l=0.13u   ; clears the ramp within a few ns
 xcap ramp vss cap_cmim w=14u l=14u   ; 0.29 pF
 xsn ramp_n ramp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp ramp_n ramp vdd vdd sg13_lv_pmos w=1u l=0.15u
-xpull ramp ramp_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; lifts a tripped ramp to VDD, else xsn and xsp conduct for microseconds
+xsp ramp_n ramp vdd vdd sg13_lv_pmos w=1u l=0.15u   ; conducts for a few us while the ramp passes
 
 * OUTPUT
 xna out in_n vss vss sg13_lv_nmos w=0.5u l=0.13u

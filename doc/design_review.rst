@@ -167,7 +167,9 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - ``noopiter``, so gmin stepping starts at once. An instance now needs about 430 iterations
        in place of 1,431. The extracted blocks are simulated with the parallel fingers of each
        device joined again (``layout/fingers.py``), so the drawn core costs about what the
-       schematic did.
+       schematic did. ``hp``, the costliest deck, starts Newton from a guess at every node
+       (``benches/hp_guess.inc``, written by ``make guess``) with KLU, and converges without gmin
+       stepping at typ, slow_hot, fast_hot and in its mismatch samples.
      - The user time of ``.ci/run``.
    * - U1
      - Shorting a leaving capacitor adds its bottom plate's charge to the summing node, which

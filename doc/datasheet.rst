@@ -192,7 +192,7 @@ equations with fixed-step BDF2 (the Model section of the README gives them). It 
 and 1 kHz at every code. The model was run at the four corners of ``signoff/preamp.toml`` in
 |results-run|:
 
-- The model's THD at 100 Hz lies within 0.31 dB of the transistors' at every corner, the
+- The model's THD at 100 Hz lies within 0.81 dB of the transistors' at every corner, the
   farthest at slow_hot, where both are near -91 dB (row model_thd100, at most 3 dB).
 - Peak SNDR is 61.3 to 61.9 dB over every code, tone and corner, against 61.96 dB for the ideal
   quantizer alone, so the preamplifier's noise and distortion cost at most 0.7 dB at full scale
@@ -211,12 +211,16 @@ origin was not looked into.
 Supply rejection
 ----------------
 
-Bench ``psrr`` puts 10 mV of ripple on VDD at code 3 (15.6 dB) and divides the differential gain
-by the differential output per volt of ripple, at 217 Hz and 1 kHz. A symmetric circuit turns no
-ripple into a differential signal, so the rejection comes from mismatch and is run with 5
-fixed-seed samples at typ. In |results-run| it was 71.6 to 91.8 dB at 217 Hz and 84.6 to
-91.7 dB at 1 kHz (rows psrr_217 and psrr_1k). The gain pins sit on VDD in the bench and the
-bias currents are ideal, so ripple that reaches the IP through IBIAS or ITUNE is not included.
+Bench ``psrr`` puts 10 mV of ripple on VDD and divides the differential gain by the
+differential output per volt of ripple, at 217 Hz and 1 kHz, at codes 0 and 3 side by side.
+IBIAS and ITUNE come from PMOS mirrors on VDD in the bench, as they would on a chip. A symmetric
+circuit turns no ripple into a differential signal, so the rejection comes from mismatch and is
+run with 20 fixed-seed samples at typ, and each sample prints the worse of the two codes. In
+|results-run| it was 55.6 to 78.5 dB at 217 Hz and 68.8 to 86.4 dB at 1 kHz (rows psrr_217 and
+psrr_1k), worst at code 0: 55.6 to 93.8 dB there against 69.3 to 92.4 dB at code 3. VCM_REF is
+0.366 VDD, so the output common mode follows the ripple, and the chains' mismatch turns it into
+a differential signal, most at code 0, where Cf equals Cin. The 65 dB aimed at for 217 Hz is
+missed (see the failure notes).
 
 Plots
 -----
@@ -333,12 +337,14 @@ What was not simulated
      the band was not simulated.
    - The IP has no power-on reset, and no power-up other than the common 10 us ramp was run (a
      bias current that arrives late, or a slow supply).
-   - Supply rejection was simulated at typ alone, with 5 fixed-seed mismatch samples (rows
-     psrr_217 and psrr_1k). Substrate rejection was not simulated.
+   - Supply rejection was simulated at typ alone, with 20 fixed-seed mismatch samples at codes 0
+     and 3 (rows psrr_217 and psrr_1k). Substrate rejection was not simulated.
    - Mismatch was run with 20 fixed-seed samples for the high-pass corner at every code (typ) and
-     for the output common mode at rest (typ and two crossings), and with 5 for the supply
-     rejection. Every other row is at the corners only.
-   - The bias currents were held at their nominal values, from ideal testbench sources.
+     for the output common mode at rest (typ and two crossings), with 20 for the supply rejection
+     and with 5 for the parked leakage of the cap bank at fast_hot. Every other row is at the
+     corners only.
+   - The bias currents were held at their nominal values, from ideal testbench sources, except
+     in ``psrr``, where PMOS mirrors on VDD feed them.
 
 Regenerating
 ------------

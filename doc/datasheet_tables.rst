@@ -1,13 +1,13 @@
 .. Written by doc/datasheet.py (make datasheet). Edits are lost when it runs again.
 
-.. |results-run| replace:: signoff run at commit 959eced (.ci/run on a fresh clone)
+.. |results-run| replace:: signoff run at commit bd25530
 .. |curves-run| replace:: signoff sim benches/curves.toml at commit c07ee8f
-.. |thd100_g0-typ| replace:: -79.88 dB
-.. |thd100_baseline-typ| replace:: -21.05 dB
+.. |thd100_g0-typ| replace:: -79.81 dB
+.. |thd100_baseline-typ| replace:: -21.04 dB
 
-Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
+Rows of ``signoff/preamp.toml`` from ``/work/ci3/build/signoff/preamp/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
 
-.. list-table:: ``signoff/preamp.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/preamp.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row
@@ -21,58 +21,58 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - thd100_g0
      - at most -60
      - extracted, schematic capbank
-     - -79.88
-     - -77.02
-     - -91
+     - -79.81
+     - -76.79
+     - -90.52
      - -83.9
      - dB
    * - thd100_stretch
      - at most -70 (stretch)
      - extracted, schematic capbank
-     - -79.88
-     - -77.02
-     - -91
+     - -79.81
+     - -76.79
+     - -90.52
      - -83.9
      - dB
    * - thd1k_g0
      - at most -66
      - extracted, schematic capbank
-     - -97.81
-     - -90.22
-     - -91
-     - -101.3
+     - -95.84
+     - -92.62
+     - -92.75
+     - -100.5
      - dB
    * - thd1k_g15p6
      - at most -66
      - extracted, schematic capbank
-     - -95.21
-     - -91.71
-     - -90.96
-     - -89.3
+     - -94.57
+     - -91.53
+     - -90.78
+     - -98.7
      - dB
    * - noise_g15p6
      - at most 10
      - extracted, schematic capbank
-     - 8.063
-     - 7.866
-     - 9.089
-     - 9.087
+     - 8.066
+     - 7.867
+     - 9.093
+     - 9.114
      - uVrms
    * - noise_stretch
      - at most 6 (stretch)
      - extracted, schematic capbank
-     - 8.063
-     - 7.866
-     - 9.089
-     - 9.087
+     - 8.066
+     - 7.867
+     - 9.093
+     - 9.114
      - uVrms
    * - gain_g0
      - -0.3 to 0.3
      - extracted, schematic capbank
-     - -0.002949
-     - -0.00128
-     - -0.001531
-     - -0.00744
+     - -0.003035
+     - -0.00129
+     - -0.001554
+     - -0.008109
      - dB
    * - gain_g3p5
      - 3.2218 to 3.8218
@@ -96,7 +96,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
      - 15.59
      - 15.6
      - 15.59
-     - 15.58
+     - 15.59
      - dB
    * - hp_g0
      - 20 to 80
@@ -126,14 +126,14 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
      - 20 to 80
      - extracted, schematic capbank
      - 39.15
-     - 33.84
+     - 33.85
      - 29.92
-     - 45.78
+     - 45.77
      - Hz
    * - hp_g0_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 37.07 to 42.29 (20 samples)
+     - 37.85 to 42.3 (20 samples)
      -
      -
      -
@@ -141,7 +141,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - hp_g3p5_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 38.05 to 42.36 (20 samples)
+     - 38.62 to 42.42 (20 samples)
      -
      -
      -
@@ -149,7 +149,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - hp_g6_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 36.66 to 41.46 (20 samples)
+     - 37.04 to 41.01 (20 samples)
      -
      -
      -
@@ -157,7 +157,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - hp_g15p6_mismatch
      - 20 to 80
      - extracted, schematic capbank
-     - 36.24 to 42.28 (20 samples)
+     - 36.52 to 42.02 (20 samples)
      -
      -
      -
@@ -165,15 +165,15 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - bw_g15p6
      - at least 200
      - extracted, schematic capbank
-     - 443
-     - 430.3
-     - 339.9
-     - 449.4
+     - 436.7
+     - 425.2
+     - 335.4
+     - 441.4
      - kHz
    * - power
      - at most 200
      - extracted, schematic capbank
-     - 88.15
+     - 88.11
      -
      -
      -
@@ -181,7 +181,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - thd100_baseline
      - printed (stretch)
      - extracted, schematic capbank
-     - -21.05
+     - -21.04
      -
      -
      -
@@ -189,15 +189,15 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - model_thd100
      - at most 3
      - model
-     - 0.05193
-     - 0.1498
-     - 0.3035
-     - 0.03637
+     - 0.1094
+     - 0.07886
+     - 0.8025
+     - 0.06635
      - dB
    * - function_typ
      - at most 0.5
      - extracted, schematic capbank
-     - 0.0307
+     - 0.03062
      -
      -
      -
@@ -205,10 +205,10 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - function
      - at most 0.5
      - extracted, schematic capbank
-     - 0.0307
-     - 0.03269
-     - 0.02804
-     - 0.0214
+     - 0.03062
+     - 0.03259
+     - 0.02795
+     - 0.02186
      - dB
    * - output_cm
      - 0.4 to 0.5
@@ -221,26 +221,26 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - stability_diff
      - at most 10
      - extracted, schematic capbank
-     - 0.5863
-     - 0.5132
-     - 0.4185
-     - 0.7024
+     - 0.5861
+     - 0.513
+     - 0.4323
+     - 0.7014
      - \%
    * - stability_cm
      - at most 10
      - extracted, schematic capbank
-     - 0.05025 to 0.2588
-     - 0.04367 to 0.2544
-     - 0.5298 to 0.7195
-     - 0.1164 to 0.2576
+     - 0.04596 to 0.2584
+     - 0.04001 to 0.2538
+     - 0.5271 to 0.7205
+     - 0.1135 to 0.2571
      - \%
    * - startup
      - at most 100
      - extracted, schematic capbank
-     - 2.708
+     - 2.444
      - 0.1034
-     - 0.09305
-     - 16.11
+     - 0.09308
+     - 15.18
      - ms
    * - prtrack_loop
      - at most 10
@@ -277,11 +277,99 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - bbm_gap
      - at least 5
      - extracted, schematic capbank
-     - 73.91
-     - 74.43
-     - 93.15
-     - 74.58
+     - 61.55
+     - 75.44
+     - 75.98
+     - 49.15
      - ns
+   * - cross_delay_min
+     - at least 0.1
+     - extracted, schematic capbank
+     - 0.5305
+     - 0.6469
+     - 0.7382
+     - 0.4309
+     - us
+   * - cross_delay_max
+     - at most 2
+     - extracted, schematic capbank
+     - 0.5305
+     - 0.647
+     - 0.7383
+     - 0.431
+     - us
+   * - cross_after_join
+     - at least 0
+     - extracted, schematic capbank
+     - 348.4
+     - 424.6
+     - 514.3
+     - 283.8
+     - ns
+   * - ron_b
+     - at most 520
+     - extracted, schematic capbank
+     - 227.9
+     - 416.7
+     - 354.9
+     - 145.7
+     - ohm
+   * - ron_c
+     - at most 350
+     - extracted, schematic capbank
+     - 148.6
+     - 275.3
+     - 233.1
+     - 93.83
+     - ohm
+   * - ron_c_aim
+     - at most 200 (stretch)
+     - extracted, schematic capbank
+     - 148.6
+     - 275.3
+     - 233.1
+     - 93.83
+     - ohm
+   * - sum_gate_current
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 56.71
+     - 8.209
+     - 9.93
+     - 528.5
+     - pA
+   * - park_leak_low
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 2.569
+     - 0.291
+     - 2.047
+     - 31.73
+     - pA
+   * - park_leak_high
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 2.569
+     - 0.291
+     - 2.047
+     - 31.73
+     - pA
+   * - park_leak_diff
+     - printed (stretch)
+     - extracted, schematic capbank
+     - 4e-05
+     - 0
+     - 2e-05
+     - 0.0048
+     - pA
+   * - park_leak_diff_mismatch
+     - printed (stretch)
+     - extracted, schematic capbank
+     -
+     -
+     -
+     - 0.5999 to 1.457 (5 samples)
+     - pA
    * - gainseq_failures
      - at most 0
      - RTL
@@ -359,8 +447,8 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
      - extracted, schematic capbank
      - 56.87 to 57.49
      - 56.94 to 57.56
-     - 58.05 to 58.67
-     - 57.55 to 58.17
+     - 58.06 to 58.68
+     - 57.56 to 58.17
      - deg
    * - output_cm_rest
      - 0.4 to 0.5
@@ -373,7 +461,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - psrr_217
      - printed (stretch)
      - extracted, schematic capbank
-     - 71.57 to 91.79 (5 samples)
+     - 55.64 to 78.49 (20 samples)
      -
      -
      -
@@ -381,7 +469,7 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
    * - psrr_1k
      - printed (stretch)
      - extracted, schematic capbank
-     - 84.64 to 91.74 (5 samples)
+     - 68.84 to 86.4 (20 samples)
      -
      -
      -
@@ -408,12 +496,12 @@ Rows of ``signoff/preamp.toml`` from ``../ci-check/build/signoff/preamp/spec/val
      - 62.18 to 62.39
      - 62.19 to 62.39
      - 62.11 to 62.39
-     - 62.12 to 62.38
+     - 62.11 to 62.39
      - dB
 
-Rows of ``signoff/crossed.toml`` from ``../ci-check/build/signoff/crossed/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
+Rows of ``signoff/crossed.toml`` from ``/work/ci3/build/signoff/crossed/spec/values.csv``. The cells ota, cmfb, prtrack and pr_baseline were simulated from their extracted layouts and the cell capbank from its schematic.
 
-.. list-table:: ``signoff/crossed.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/crossed.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row
@@ -427,10 +515,10 @@ Rows of ``signoff/crossed.toml`` from ``../ci-check/build/signoff/crossed/spec/v
    * - noise_g15p6
      - at most 10
      - extracted, schematic capbank
-     - 9.178
-     - 9.308
-     - 7.611
-     - 7.757
+     - 9.182
+     - 9.329
+     - 7.613
+     - 7.758
      - uVrms
    * - prtrack_saturation
      - at least 4
@@ -443,23 +531,23 @@ Rows of ``signoff/crossed.toml`` from ``../ci-check/build/signoff/crossed/spec/v
    * - booster_pm
      - at least 45
      - extracted, schematic capbank
-     - 58.06 to 58.68
-     - 57.63 to 58.25
+     - 58.06 to 58.69
+     - 57.64 to 58.25
      - 56.77 to 57.37
      - 56.9 to 57.51
      - deg
    * - output_cm_rest
      - 0.4 to 0.5
-     - extracted, schematic capbank
+     - no figure
      -
      -
-     - 0.4803 to 0.4851 (20 samples)
-     - 0.4804 to 0.4851 (20 samples)
+     -
+     -
      - V
 
-Rows of ``signoff/ota.toml`` from ``../ci-check/build/signoff/ota/spec/values.csv``. The cell ota was simulated from its extracted layout.
+Rows of ``signoff/ota.toml`` from ``/work/ci3/build/signoff/ota/spec/values.csv``. The cell ota was simulated from its extracted layout.
 
-.. list-table:: ``signoff/ota.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/ota.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row
@@ -479,9 +567,9 @@ Rows of ``signoff/ota.toml`` from ``../ci-check/build/signoff/ota/spec/values.cs
      - 66.75
      - dB
 
-Rows of ``signoff/cmfb.toml`` from ``../ci-check/build/signoff/cmfb/spec/values.csv``. The cell cmfb was simulated from its extracted layout.
+Rows of ``signoff/cmfb.toml`` from ``/work/ci3/build/signoff/cmfb/spec/values.csv``. The cell cmfb was simulated from its extracted layout.
 
-.. list-table:: ``signoff/cmfb.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/cmfb.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row
@@ -501,9 +589,9 @@ Rows of ``signoff/cmfb.toml`` from ``../ci-check/build/signoff/cmfb/spec/values.
      - -0.4218
      - mV
 
-Rows of ``signoff/prtrack.toml`` from ``../ci-check/build/signoff/prtrack/spec/values.csv``. The cell prtrack was simulated from its extracted layout.
+Rows of ``signoff/prtrack.toml`` from ``/work/ci3/build/signoff/prtrack/spec/values.csv``. The cell prtrack was simulated from its extracted layout.
 
-.. list-table:: ``signoff/prtrack.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/prtrack.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row
@@ -523,9 +611,9 @@ Rows of ``signoff/prtrack.toml`` from ``../ci-check/build/signoff/prtrack/spec/v
      - 4.602 to 4.643
      - UT
 
-Rows of ``signoff/pr_baseline.toml`` from ``../ci-check/build/signoff/pr_baseline/spec/values.csv``. The cell pr_baseline was simulated from its extracted layout.
+Rows of ``signoff/pr_baseline.toml`` from ``/work/ci3/build/signoff/pr_baseline/spec/values.csv``. The cell pr_baseline was simulated from its extracted layout.
 
-.. list-table:: ``signoff/pr_baseline.toml``, signoff run at commit 959eced (.ci/run on a fresh clone)
+.. list-table:: ``signoff/pr_baseline.toml``, signoff run at commit bd25530
    :header-rows: 1
 
    * - Row

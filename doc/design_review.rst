@@ -259,8 +259,11 @@ judged by ``signoff run`` at every corner unless the row names fewer.
    * - X2
      - Supply rejection is quoted at 15.6 dB only, with ideal bias currents.
      - quoted where it looks best
-     - SUPPLY_FIX
-     - SUPPLY_COVER
+     - ``psrr`` runs codes 0 and 3 side by side with 20 fixed-seed samples, IBIAS and ITUNE from
+       PMOS mirrors on VDD in the bench, and prints the worse code. In the run at commit bd25530
+       that is 55.6 to 78.5 dB at 217 Hz, worst at code 0, and the documents quote it. The 65 dB
+       aim is missed. VCM_REF follows VDD by design (failure notes).
+     - Printed rows psrr_217 and psrr_1k at typ, 20 samples.
    * - X3
      - The direct mode's 35 ms wait has no margin: 32.2 ms at full scale, about 34.8 ms with the
        corner's mismatch spread.
@@ -288,7 +291,7 @@ judged by ``signoff run`` at every corner unless the row names fewer.
      - the 5 ns floor proves little
      - ``capbank_bbm`` judges each switch from its terminal voltages against a VT measured in the
        deck at the corner. hi_n and lo_n are buffered, and the delay lines are RC lines.
-     - Row bbm_gap at every corner (43 to 105 ns) and the planted fault ``bbm_bypassed.patch``.
+     - Row bbm_gap at every corner (49 to 76 ns) and the planted fault ``bbm_bypassed.patch``.
    * - W4
      - Between codes 1 and 2, one clock period with Cf at 12 Cu leaves about 1.2 LSB at full scale
        at code 2.

@@ -583,6 +583,27 @@ Sequencer timing constraints
   and the derate is set in two commands. ``flow/slack.tcl`` fails the run if ``check_setup``
   reports anything.
 
+Operating point with the new switch drivers
+-------------------------------------------
+
+- **Failed:** with RC lines of rhigh in the break-before-make drivers, ``thd100`` at slow_cold
+  gave no value in a fresh-clone run of ``.ci/run`` at commit d07a872: dynamic gmin stepping,
+  true gmin stepping and source stepping all failed. With the lines on rppd, two of the 20
+  mismatch samples of ``cm_rest`` at sf, 1.32 V, 0 C (``signoff/crossed.toml``) failed the same
+  way in the run at commit 2d51963.
+- **Cause:** the drivers, not the amplifier. Operating-point-only copies of the failing decks
+  converged with the earlier long-channel delay stages, the thd100 deck with rppd in place of
+  rhigh, and both cm_rest samples once the pull-up PMOS of ``risedelay`` was left out. That
+  pull-up closed a positive-feedback loop around the ramp's sense inverter.
+- **Fix, not yet enough:** the RC lines are rppd (135 kOhm with 0.6 pF, whose tighter spread also
+  narrows the gaps to 49 to 76 ns over the corners), and ``risedelay`` has no pull-up. Its sense
+  inverter then conducts for a few microseconds while the ramp passes, and draws nothing at rest.
+  In the fresh-clone run at commit bd25530 four of the 20 samples of ``cm_rest`` at sf, 1.32 V,
+  0 C still gave no operating point, and one more settled with the output common mode at
+  0.106 V, while every row of ``signoff/preamp.toml`` gave its figure. The row stands in
+  ``signoff/pending``. The drivers are to be made to converge, for example with the earlier
+  long-channel delay stages.
+
 Supply rejection at code 0
 --------------------------
 
@@ -599,7 +620,8 @@ Supply rejection at code 0
   code 0 (scratch copies of the deck with the same seed, not kept in the project).
 - **Fix:** none in this stage. VCM_REF tracks VDD by design, and a reference filtered against
   ripple needs a change to the drawn CMFB. The rows are printed, and the datasheet quotes the
-  worst code and sample.
+  worst code and sample. With the present cap bank the run at commit bd25530 gave 55.6 to
+  78.5 dB at 217 Hz, again worst at code 0.
 
 Operating point of ``hp`` on the drawn core
 -------------------------------------------

@@ -24,43 +24,54 @@ The high-pass corner is set by a tracking pseudo-resistor. Each of its 24 balanc
 ## Results
 
 <!-- results: written by doc/results_table.py -->
-Figures from `signoff run signoff/preamp.toml at commit 959eced, 2026-12-20`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads, except the model rows, which come from bench model, and the gain sequencer's rows, which come from its RTL in Icarus and its routed block. A range gives the least and greatest of several values (mismatch samples, codes or instances).
+Figures from `signoff run signoff/preamp.toml at commit bd25530, 2026-12-21`, simulated on the extracted layouts of the OTA, the CMFB and both pseudo-resistor networks (Magic, fingers joined), with the cap bank as a schematic with estimated wire loads, except the model rows, which come from bench model, and the gain sequencer's rows, which come from its RTL in Icarus and its routed block. A range gives the least and greatest of several values (mismatch samples, codes or instances).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| thd100_g0 | max -60 | -79.88 | -77.02 | -91 | -83.9 | dB |
-| thd100_stretch | max -70 (stretch) | -79.88 | -77.02 | -91 | -83.9 | dB |
-| thd1k_g0 | max -66 | -97.81 | -90.22 | -91 | -101.3 | dB |
-| thd1k_g15p6 | max -66 | -95.21 | -91.71 | -90.96 | -89.3 | dB |
-| noise_g15p6 | max 10 | 8.063 | 7.866 | 9.089 | 9.087 | uVrms |
-| noise_stretch | max 6 (stretch) | 8.063 | 7.866 | 9.089 | 9.087 | uVrms |
-| gain_g0 | min -0.3 max 0.3 | -0.002949 | -0.00128 | -0.001531 | -0.00744 | dB |
+| thd100_g0 | max -60 | -79.81 | -76.79 | -90.52 | -83.9 | dB |
+| thd100_stretch | max -70 (stretch) | -79.81 | -76.79 | -90.52 | -83.9 | dB |
+| thd1k_g0 | max -66 | -95.84 | -92.62 | -92.75 | -100.5 | dB |
+| thd1k_g15p6 | max -66 | -94.57 | -91.53 | -90.78 | -98.7 | dB |
+| noise_g15p6 | max 10 | 8.066 | 7.867 | 9.093 | 9.114 | uVrms |
+| noise_stretch | max 6 (stretch) | 8.066 | 7.867 | 9.093 | 9.114 | uVrms |
+| gain_g0 | min -0.3 max 0.3 | -0.003035 | -0.00129 | -0.001554 | -0.008109 | dB |
 | gain_g3p5 | min 3.2218 max 3.8218 | 3.522 | 3.524 | 3.523 | 3.517 | dB |
 | gain_g6 | min 5.7206 max 6.3206 | 6.025 | 6.026 | 6.025 | 6.019 | dB |
-| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.6 | 15.59 | 15.58 | dB |
+| gain_g15p6 | min 15.263 max 15.863 | 15.59 | 15.6 | 15.59 | 15.59 | dB |
 | hp_g0 | min 20 max 80 | 40.3 | 36.05 | 31.14 | 46.93 | Hz |
 | hp_g3p5 | min 20 max 80 | 40.23 | 35.8 | 31.07 | 46.77 | Hz |
 | hp_g6 | min 20 max 80 | 39.99 | 35.4 | 30.84 | 46.53 | Hz |
-| hp_g15p6 | min 20 max 80 | 39.15 | 33.84 | 29.92 | 45.78 | Hz |
-| hp_g0_mismatch | min 20 max 80 | 37.07 to 42.29 |  |  |  | Hz |
-| hp_g3p5_mismatch | min 20 max 80 | 38.05 to 42.36 |  |  |  | Hz |
-| hp_g6_mismatch | min 20 max 80 | 36.66 to 41.46 |  |  |  | Hz |
-| hp_g15p6_mismatch | min 20 max 80 | 36.24 to 42.28 |  |  |  | Hz |
-| bw_g15p6 | min 200000 | 443 | 430.3 | 339.9 | 449.4 | kHz |
-| power | max 200 | 88.15 |  |  |  | uW |
-| thd100_baseline | printed (stretch) | -21.05 |  |  |  | dB |
-| model_thd100 | max 3 | 0.05193 | 0.1498 | 0.3035 | 0.03637 | dB |
-| function_typ | max 0.5 | 0.0307 |  |  |  | dB |
-| function | max 0.5 | 0.0307 | 0.03269 | 0.02804 | 0.0214 | dB |
+| hp_g15p6 | min 20 max 80 | 39.15 | 33.85 | 29.92 | 45.77 | Hz |
+| hp_g0_mismatch | min 20 max 80 | 37.85 to 42.3 |  |  |  | Hz |
+| hp_g3p5_mismatch | min 20 max 80 | 38.62 to 42.42 |  |  |  | Hz |
+| hp_g6_mismatch | min 20 max 80 | 37.04 to 41.01 |  |  |  | Hz |
+| hp_g15p6_mismatch | min 20 max 80 | 36.52 to 42.02 |  |  |  | Hz |
+| bw_g15p6 | min 200000 | 436.7 | 425.2 | 335.4 | 441.4 | kHz |
+| power | max 200 | 88.11 |  |  |  | uW |
+| thd100_baseline | printed (stretch) | -21.04 |  |  |  | dB |
+| model_thd100 | max 3 | 0.1094 | 0.07886 | 0.8025 | 0.06635 | dB |
+| function_typ | max 0.5 | 0.03062 |  |  |  | dB |
+| function | max 0.5 | 0.03062 | 0.03259 | 0.02795 | 0.02186 | dB |
 | output_cm | min 0.4 max 0.5 | 0.439 | 0.4172 | 0.4171 | 0.4826 | V |
-| stability_diff | max 10 | 0.5863 | 0.5132 | 0.4185 | 0.7024 | % |
-| stability_cm | max 10 | 0.05025 to 0.2588 | 0.04367 to 0.2544 | 0.5298 to 0.7195 | 0.1164 to 0.2576 | % |
-| startup | max 0.1 | 0.002708 | 0.0001034 | 9.305e-05 | 0.01611 | s |
+| stability_diff | max 10 | 0.5861 | 0.513 | 0.4323 | 0.7014 | % |
+| stability_cm | max 10 | 0.04596 to 0.2584 | 0.04001 to 0.2538 | 0.5271 to 0.7205 | 0.1135 to 0.2571 | % |
+| startup | max 0.1 | 0.002444 | 0.0001034 | 9.308e-05 | 0.01518 | s |
 | prtrack_loop | max 10 | 2.341 | 1.832 | 1.941 | 4.991 | % |
 | prtrack_saturation | min 4 | 7.507 to 7.822 | 4.374 to 6.318 | 4.985 to 6.582 | 4.602 to 4.643 | UT |
 | prtrack_legs | max 6.6 | 9.85e+04 | 8.143e+04 | 7.131e+04 | 1.058e+05 | fC |
 | prtrack_legs_overshoot | printed (stretch) | 688.6 | 696.2 | 654.1 | 694.5 | mV |
-| bbm_gap | min 5 | 73.91 | 74.43 | 93.15 | 74.58 | ns |
+| bbm_gap | min 5 | 61.55 | 75.44 | 75.98 | 49.15 | ns |
+| cross_delay_min | min 0.1 | 0.5305 | 0.6469 | 0.7382 | 0.4309 | us |
+| cross_delay_max | max 2 | 0.5305 | 0.647 | 0.7383 | 0.431 | us |
+| cross_after_join | min 0 | 348.4 | 424.6 | 514.3 | 283.8 | ns |
+| ron_b | max 520 | 227.9 | 416.7 | 354.9 | 145.7 | ohm |
+| ron_c | max 350 | 148.6 | 275.3 | 233.1 | 93.83 | ohm |
+| ron_c_aim | max 200 (stretch) | 148.6 | 275.3 | 233.1 | 93.83 | ohm |
+| sum_gate_current | printed (stretch) | 56.71 | 8.209 | 9.93 | 528.5 | pA |
+| park_leak_low | printed (stretch) | 2.569 | 0.291 | 2.047 | 31.73 | pA |
+| park_leak_high | printed (stretch) | 2.569 | 0.291 | 2.047 | 31.73 | pA |
+| park_leak_diff | printed (stretch) | 4e-05 | 0 | 2e-05 | 0.0048 | pA |
+| park_leak_diff_mismatch | printed (stretch) |  |  |  | 0.5999 to 1.457 | pA |
 | gainseq_failures | max 0 | 0 |  |  |  |  |
 | gainseq_cycles | min 20000 | 4e+04 |  |  |  |  |
 | gainseq_reset | max 0 | 0 |  |  |  |  |
@@ -70,13 +81,13 @@ Figures from `signoff run signoff/preamp.toml at commit 959eced, 2026-12-20`, si
 | gainseq_hold_fast | min 0 | 0.1213 |  |  |  | ns |
 | gainseq_route_drc | max 0 | 0 |  |  |  |  |
 | ota_gain | min 64 | 68.52 | 69.16 | 66.16 | 66.73 | dB |
-| booster_pm | min 45 | 56.87 to 57.49 | 56.94 to 57.56 | 58.05 to 58.67 | 57.55 to 58.17 | deg |
+| booster_pm | min 45 | 56.87 to 57.49 | 56.94 to 57.56 | 58.06 to 58.68 | 57.56 to 58.17 | deg |
 | output_cm_rest | min 0.4 max 0.5 | 0.4365 to 0.441 |  |  |  | V |
-| psrr_217 | printed (stretch) | 71.57 to 91.79 |  |  |  | dB |
-| psrr_1k | printed (stretch) | 84.64 to 91.74 |  |  |  | dB |
+| psrr_217 | printed (stretch) | 55.64 to 78.49 |  |  |  | dB |
+| psrr_1k | printed (stretch) | 68.84 to 86.4 |  |  |  | dB |
 | model_thd100_db | printed (stretch) | -79.92 | -76.87 | -91.3 | -83.85 | dB |
 | model_sndr_peak | printed (stretch) | 61.43 to 61.88 | 61.29 to 61.88 | 61.64 to 61.89 | 61.53 to 61.88 | dB |
-| model_dynamic_range | printed (stretch) | 62.18 to 62.39 | 62.19 to 62.39 | 62.11 to 62.39 | 62.12 to 62.38 | dB |
+| model_dynamic_range | printed (stretch) | 62.18 to 62.39 | 62.19 to 62.39 | 62.11 to 62.39 | 62.11 to 62.39 | dB |
 
 The corners, from `signoff/corners.toml`:
 
@@ -88,7 +99,7 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes). Row model_thd100 puts the model's THD at 100 Hz within 0.31 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. Supply rejection, input-referred at 15.6 dB, is 71.6 to 91.8 dB at 217 Hz and 84.6 to 91.7 dB at 1 kHz over 5 mismatch samples at typ. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
+Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes), and in `signoff/crossed.toml` the output common mode at rest gives no operating point in 4 of its 20 mismatch samples at sf, 1.32 V, 0 C and a wrong one in a fifth since the cap bank's drivers changed, which also stands in `signoff/pending`. The cap bank's switches stay within their series-resistance budgets at every corner (rows ron_b and ron_c; the 200 ohm aim for group C is missed at the slow corners), and the THD at 1 kHz and 15.6 dB at fast_hot is back at -98.7 dB from -89.3 dB with the first switched bank. Row model_thd100 puts the model's THD at 100 Hz within 0.8 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. Supply rejection, input-referred, with the bias currents from PMOS mirrors on VDD, is 55.6 to 78.5 dB at 217 Hz and 68.8 to 86.4 dB at 1 kHz over 20 mismatch samples at typ, the worse of codes 0 and 3 in each sample, worst at code 0. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
 
 ## Gain codes and pins
 
@@ -208,7 +219,7 @@ make flow     # the gain sequencer through the stock OpenROAD flow, with its sla
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit 959eced took 36 min 23 s on 8 cores and 230 CPU minutes (user time), over the 30 minutes and 200 CPU minutes that CI aims at. The machine was slower than for the last run of 22 min 34 s and 151 CPU minutes (at aebc690): the model bench of commit 6118123 took 261 s of user time at typ on it, against 203 to 223 s of wall time a corner in that commit's own CI run, and the host stole 14 to 36 % of the CPU time while these runs went. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit bd25530, with an empty HOME, took 31 min 47 s on 8 cores and 226 CPU minutes (user time), over the 30 minutes and 200 CPU minutes that CI aims at. The high-pass deck now starts from a guess at every node (`make guess`) and the THD and function transients take coarser steps, which saved about 50 CPU minutes by measurement at typ, but the supply rejection at two codes with 20 samples, the stability step at the full-scale peak and the cap bank's benches and faults added about as much. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

@@ -14,7 +14,7 @@ xhnora high in_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhnorb high lo vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhnorc highm in_n vdd vdd sg13_lv_pmos w=2u l=0.15u
 xhnord high lo highm vdd sg13_lv_pmos w=2u l=0.15u
-xhr high highd vss rppd w=0.5u l=25u b=9 ps=1u   ; 135 kOhm, with xhc a gap of about 70 ns at typ
+xhr high highd vss rppd w=0.5u l=25u b=9 ps=1u   ; 135 kOhm, with xhc a gap of about 60 ns at typ
 xhc highd vss cap_cmim w=20u l=20u   ; 0.6 pF
 xhsn highs highd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhsp highs highd vdd vdd sg13_lv_pmos w=1u l=0.15u
@@ -51,7 +51,7 @@ xinn in_n in vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinp in_n in vdd vdd sg13_lv_pmos w=1u l=0.15u
 
 * RAMP
-xchg ramp in_n vdd vdd sg13_lv_pmos w=0.5u l=30u   ; about 0.5 uA, mid-supply 0.3 to 0.6 us after in rises
+xchg ramp in_n vdd vdd sg13_lv_pmos w=0.5u l=30u   ; about 0.5 uA, mid-supply 0.4 to 0.7 us after in rises
 xclr ramp in_n vss vss sg13_lv_nmos w=0.5u l=0.13u   ; clears the ramp within a few ns
 xcap ramp vss cap_cmim w=14u l=14u   ; 0.29 pF
 xsn ramp_n ramp vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -172,7 +172,9 @@ Tracking chain against the baseline
 -----------------------------------
 
 The 100 Hz THD bench (``thd100``) runs the tracking chain and a baseline preamplifier side by
-side at the same output level, load and bias. The baseline is the same amplifier with one
+side with the same load and bias. Each tone is sized for 0.8 Vpp from its own amplifier's 100 Hz
+small-signal gain. The baseline's output at that drive is smaller than 0.8 Vpp, because its
+resistance falls with the swing. The baseline is the same amplifier with one
 two-transistor PMOS pseudo-resistor a side, of equal nominal resistance at typ (row
 pr_baseline_r). Its gates sit on a fixed divider tap and do not follow the signal. Near the
 corner the pseudo-resistor carries signal current, so its resistance moves with the swing and

@@ -99,7 +99,7 @@ The corners, from `signoff/corners.toml`:
 | fast_hot | ff | 1.32 | 70 | bcs | bcs |
 <!-- end of results -->
 
-Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes), and in `signoff/crossed.toml` the output common mode at rest gives no operating point in 4 of its 20 mismatch samples at sf, 1.32 V, 0 C and a wrong one in a fifth since the cap bank's drivers changed, which also stands in `signoff/pending`. The cap bank's switches stay within their series-resistance budgets at every corner (rows ron_b and ron_c; the 200 ohm aim for group C is missed at the slow corners), and the THD at 1 kHz and 15.6 dB at fast_hot is back at -98.7 dB from -89.3 dB with the first switched bank. Row model_thd100 puts the model's THD at 100 Hz within 0.8 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz. Supply rejection, input-referred, with the bias currents from PMOS mirrors on VDD, is 55.6 to 78.5 dB at 217 Hz and 68.8 to 86.4 dB at 1 kHz over 20 mismatch samples at typ, the worse of codes 0 and 3 in each sample, worst at code 0. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
+Every row of the specification holds at every corner, and the stretch noise row (6 uVrms) is missed at every corner. Of the project's rows, prtrack_legs is missed at every corner by four orders of magnitude and stands in `signoff/pending` (see the failure notes), and in `signoff/crossed.toml` the output common mode at rest gives no operating point in 4 of its 20 mismatch samples at sf, 1.32 V, 0 C and a wrong one in a fifth since the cap bank's drivers changed, which also stands in `signoff/pending`. The cap bank's switches stay within their series-resistance budgets at every corner (rows ron_b and ron_c; the 200 ohm aim for group C is missed at the slow corners), and the THD at 1 kHz and 15.6 dB at fast_hot is back at -98.7 dB from -89.3 dB with the first switched bank. Row model_thd100 puts the model's THD at 100 Hz within 0.8 dB of the transistors' at every corner. The baseline row prints the conventional two-transistor pseudo-resistor of equal nominal resistance in the same circuit, which the tracking chain improves on by about 59 dB at 100 Hz at equal small-signal drive, where the baseline's output is below 0.8 Vpp. Supply rejection, input-referred, with the bias currents from PMOS mirrors on VDD, is 55.6 to 78.5 dB at 217 Hz and 68.8 to 86.4 dB at 1 kHz over 20 mismatch samples at typ, the worse of codes 0 and 3 in each sample, worst at code 0. The datasheet, `doc/datasheet.rst`, gives every row of every configuration with its source (model, schematic, extracted, RTL or routed layout), the plots and the known limits.
 
 ## Gain codes and pins
 
@@ -158,7 +158,7 @@ Today the state bits are decoded straight from the pins (direct mode): `top` is 
 | top_b, cross_b, top_c, cross_c | output | state bits of groups B and C |
 | leg_b, leg_c | output | tuning legs of groups B and C, on while top is high and cross low |
 
-G0 and G1 pass two flip-flops each, and a new code is taken once the synchronised pins have held it for two periods and no change is running. Joining groups step from (0, 0) to (1, 0) in one period. Leaving groups then step through (1, 1), (0, 1) and (0, 0), one period a step, so a change between codes 1 and 2 never passes through code 3. The new gain is reached at the fourth or fifth clock edge after the pin edge. Reset is asserted at once and released through three flip-flops, and while it is held the state registers load the decoded pins, so the release causes no step when the pins are steady.
+G0 and G1 pass two flip-flops each, and a new code is taken once the synchronised pins have held it for two periods and no change is running. Joining groups step from (0, 0) to (1, 0) in one period. Leaving groups then step through (1, 1), (0, 1) and (0, 0), one period a step, so a change between codes 1 and 2 never passes through code 3. The new gain is reached at the fourth clock edge after the pin edge, or the fifth between codes 1 and 2, where the join takes a period of its own, and one edge later when the pin edge falls within the first flip-flop's sampling window. Reset is asserted at once and released through three flip-flops, and while it is held the state registers load the decoded pins, so the release causes no step when the pins are steady.
 
 `tb/gainseq_tb.sv` drives fixed-seed random pin sequences (changes during a running change, skewed pins, pulses shorter than the synchroniser, reset at any time) against a reference model of its own and checks every cycle. `tb/gainseq_reset_tb.sv` counts output bits that are X or Z from power-up on. Both run in Icarus through `tb/run_bench.sh` (`make rtl-bench`), and rows gainseq_failures, gainseq_cycles and gainseq_reset judge them.
 

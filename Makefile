@@ -11,7 +11,7 @@ LAYOUTS := ota cmfb prtrack pr_baseline
 JOBS ?= 2
 RUN ?=
 
-.PHONY: all setup layout extracted pictures typ curves wait guess rtl-bench flow datasheet test check clean
+.PHONY: all setup layout latchup extracted pictures typ curves wait guess rtl-bench flow datasheet test check clean
 
 all: typ
 
@@ -33,6 +33,10 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout/tmp-$*
 	cd layout && TMPDIR=../build/layout/tmp-$* $(PYTHON_EXE) $*.py ../$@
+
+# LU.b on every part of each device, which the kit's deck judges on whole shapes only
+latchup: layout
+	$(PYTHON_EXE) layout/latchup.py $(LAYOUTS:%=build/layout/%.gds)
 
 # Parallel fingers are joined after extraction, so each drawn device is one instance again.
 extracted: $(LAYOUTS:%=build/extracted/%.merged.spice)
@@ -86,7 +90,7 @@ test: setup
 # Every configuration is run, and any that fails fails the target. The smaller ones run one
 # after another beside the whole circuit's, on two cores, because its long benches and its
 # faults leave cores idle. Each writes a log of its own, printed in order at the end.
-check: test extracted
+check: test latchup extracted
 	@mkdir -p build/check; status=0; \
 	signoff run signoff/preamp.toml > build/check/preamp.log 2>&1 & whole=$$!; \
 	for config in $(SIDE_CONFIGS); do \

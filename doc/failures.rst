@@ -642,3 +642,18 @@ Operating point of ``hp`` on the drawn core
   must be run after any change to a block: with guesses that miss the circuit's nodes (the
   schematic run, ``--schematic``) the failed attempt and the gmin stepping after it took 113 s at
   typ, against 47 s before.
+
+Latch-up spacing along the NMOS rows
+------------------------------------
+
+- **Failed:** parts of three NMOS in the CMFB and seven in the OTA lay more than 20 um from a
+  substrate tie (LU.b), while ``signoff run`` passed drc on both blocks. The farthest lay 42.09 um
+  away in the CMFB and 20.68 um in the OTA (``layout/latchup.py`` on the layouts of commit
+  d0e165e).
+- **Cause:** the kit's deck flags an N+ Activ shape only when no part of it lies within 20 um of a
+  tie. The CMFB's two 40 um mirror devices stood side by side with ties only at the ends of the
+  pair, four 6 um loads stood between two ties, and in the OTA four folding sinks and four booster
+  loads did the same.
+- **Fix:** a tie after every pair of sinks and loads, one between the mirror devices and one above
+  the middle of each. ``layout/latchup.py`` measures every part of each device, and ``make check``
+  runs it on every drawn block.

@@ -74,17 +74,22 @@ for unit in range(6):
     loads += [("nmos", 20, 0.5, 2, ["xs", "dsense"], "dsense"), ("nmos", 20, 0.5, 2, ["xr", "cmfb"], "cmfb")]
     if unit == 2:
         loads.append(("ptap1", "vss"))
-loads += [("ptap1", "vss")]
 for unit in range(2):
-    loads += [("nmos", 6, 4, 2, ["vss", "xs"], "dsense"), ("nmos", 6, 4, 2, ["vss", "xr"], "cmfb")]
+    loads += [("ptap1", "vss"),
+              ("nmos", 6, 4, 2, ["vss", "xs"], "dsense"), ("nmos", 6, 4, 2, ["vss", "xr"], "cmfb")]
 loads += [("ptap1", "vss"),
           ("nmos", 30, 0.5, 3, ["xf", "pb"], "ibias"), ("nmos", 3, 4, 1, ["vss", "xf"], "ibias"),
           ("ptap1", "vss"),
           ("nmos", 4, 2, 1, ["ilow", "idiode"], "idiode"), ("nmos", 4, 2, 1, ["iout", "target"], "idiode"),
           ("ptap1", "vss"),
-          ("nmos", 1, 40, 1, ["vss", "ilow"], "ilow"), ("nmos", 1, 40, 1, ["vss", "iout"], "ilow"),
-          ("ptap1", "vss")]
-place_row(cell, "nmos", 0.0, y, loads)
+          ("nmos", 1, 40, 1, ["vss", "ilow"], "ilow"), ("ptap1", "vss"),
+          ("nmos", 1, 40, 1, ["vss", "iout"], "ilow"), ("ptap1", "vss")]
+spans = place_row(cell, "nmos", 0.0, y, loads)
+
+# The 40 um mirror devices are longer than the 20 um that LU.b allows from a substrate tie, so
+# each gets one more tie above its middle, clear of the gate contact there.
+for left, right in (spans[-4], spans[-2]):
+    tap(cell, "ptap1", "nmos", "vss", (left + right) / 2 + 2.0, y + 3.0)
 
 
 # ROW 4, CAPACITORS

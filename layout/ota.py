@@ -71,6 +71,7 @@ for unit in range(4):
 row3 += [("ptap1", "vss"),
          ("nmos", 8, 8, 1, ["vss", "bdp"], "bdp"),
          ("nmos", 8, 8, 1, ["vss", "boostp"], "bdp"),
+         ("ptap1", "vss"),
          ("nmos", 8, 8, 1, ["vss", "bdn"], "bdn"),
          ("nmos", 8, 8, 1, ["vss", "boostn"], "bdn"),
          ("ptap1", "vss"),
@@ -87,12 +88,14 @@ y, _ = row("nmos_mid", y, 10, ["cascp", "cascn", "bdp", "bdn", "ibias", "vss", "
 
 
 # ROW 4, FOLDING SINKS
-# Fixed and common-mode sinks of the two sides interleaved, unit by unit.
+# Fixed and common-mode sinks of the two sides interleaved, unit by unit, with a substrate tie
+# after every pair. Four units between ties leave their middle over the 20 um of LU.b.
 sinks = [("ptap1", "vss")]
 for unit in range(6):
     sinks += [("nmos", 6, 4, 2, ["vss", "foldp"], "ibias"), ("nmos", 6, 4, 2, ["vss", "foldn"], "ibias")]
     if unit < 5:
-        sinks += [("nmos", 6, 4, 2, ["vss", "foldp"], "cmfb"), ("nmos", 6, 4, 2, ["vss", "foldn"], "cmfb")]
+        sinks += [("ptap1", "vss"),
+                  ("nmos", 6, 4, 2, ["vss", "foldp"], "cmfb"), ("nmos", 6, 4, 2, ["vss", "foldn"], "cmfb")]
     sinks.append(("ptap1", "vss"))
 sinks += [("nmos", 3, 4, 1, ["vss", "foldp"], "cmfb"), ("nmos", 3, 4, 1, ["vss", "foldn"], "cmfb"),
           ("ptap1", "vss")]

@@ -173,6 +173,8 @@ The OTA, the CMFB, the tracking pseudo-resistor and the baseline pseudo-resistor
 - Tracking pseudo-resistor: the pairs of the two sides interleaved (P1 N1 P2 N2 and so on) as upright columns, each with its elements, replica and follower side by side and its long devices as 0.45 um lanes turned on end; the tuning mirror's 24 half units in mirror order about the middle with a dummy at each end.
 - Baseline: one two-finger PMOS a side whose shared middle diffusion is the pair's middle node.
 
+Every part of each NMOS lies within 20 um of a substrate tie (LU.b). The kit's deck flags an N+ Activ shape only when no part of it comes that close, so a long device or a row of devices with ties only at its ends passes there. `layout/latchup.py` (`make latchup`, part of `make check`) measures every part instead, fails a block over 20 um and prints the farthest distance in each block. In the OTA a tie stands after every pair of folding sinks and between the booster loads' pairs, and in the CMFB between the diode loads' pairs, between the two 40 um mirror devices and above the middle of each.
+
 Each drawn block has a configuration of kind analog of its own (`signoff/ota.toml` and so on) for drc, lvs, extraction and one row on the block alone, and `signoff/preamp.toml` simulates its extraction in every row. The extraction is Magic's, with the parallel fingers of each device joined again by `layout/fingers.py` and every wiring capacitance kept. The cap bank stays a schematic with estimated wire loads. `doc/layout_CELL.png` shows each block, written by `doc/layout_pictures.py` (`make pictures`).
 
 ## Model
@@ -191,7 +193,7 @@ The `model` bench of `signoff/preamp.toml` makes the model's inputs at each corn
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The row named in its `[[fault]]` entry must then fail.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The row named in its `[[fault]]` entry must then fail. The latch-up fault is applied by its pytest test instead, which draws the patched OTA and runs the latch-up check on it.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -201,6 +203,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | `sout_well_on_vdd.patch` | the PMOS halves of the wide S_out have their n-well on VDD, as a standard transmission gate would | ron_b |
 | `leave_before_join.patch` | the sequencer starts a leave before the join of the same change, so codes 1 and 2 pass through code 3 | gainseq_failures |
 | `boosters_joined.patch` | both boosters of `core` drive one net, so the cascodes lose their boost for a differential signal | ota_gain |
+| `sink_taps_removed.patch` (`tests/test_latchup.py`) | the OTA's folding sinks lose the tie between each unit's two pairs, so four devices stand between ties | `layout/latchup.py` |
 | `pair_gate_swapped.patch` (`signoff/ota.toml`) | one unit of the OTA's input pair drawn with its gate on the other input | lvs |
 | `c_legs_off.patch` (`signoff/prtrack.toml`) | the group C tuning legs left off while the cap bank still switches group C in | lvs |
 
@@ -211,6 +214,7 @@ The joined boosters also move the model, whose OTA gain comes from its own OTA r
 ```
 make          # sets up and runs every bench of the specification at the typical corner
 make check    # sets up, runs the tests and the whole sign-off, then prints signoff/pending
+make latchup  # every part of each drawn block's NMOS within 20 um of a substrate tie
 make curves   # THD against output level at typ for the datasheet, into doc/thd_levels.csv
 make wait     # the wait after a code change in direct mode, at slow_hot, into build/wait
 make guess    # nodeset guesses of the hp deck from its operating point at typ, after any change to a block
@@ -219,14 +223,14 @@ make flow     # the gain sequencer through the stock OpenROAD flow, with its sla
 make datasheet RUN="signoff run at commit abc1234"   # datasheet tables and plots from build/signoff/NAME/
 ```
 
-`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit bd25530, with an empty HOME, took 31 min 47 s on 8 cores and 226 CPU minutes (user time), over the 30 minutes and 200 CPU minutes that CI aims at. The high-pass deck now starts from a guess at every node (`make guess`) and the THD and function transients take coarser steps, which saved about 50 CPU minutes by measurement at typ, but the supply rejection at two codes with 20 samples, the stability step at the full-scale peak and the cap bank's benches and faults added about as much. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
+`make -j4 check` is what CI runs (`.ci/run`). It signs off every configuration in `signoff/`: `preamp.toml` holds every row of the specification at the locked corners and the project's own rows, `crossed.toml` reruns the short benches at the crossings of the specification's ranges that bound a block harder than the locked corners do (sf and ff at 1.14 V and 70 C, sf and ss at 1.32 V and 0 C), and `ota.toml`, `cmfb.toml`, `prtrack.toml` and `pr_baseline.toml` check each drawn block's drc, lvs and extraction with one row of its own. The latch-up check runs on every drawn block before them, and its failure fails the target. The smaller configurations run one after another on two cores beside `preamp.toml`, each into a log of its own under `build/check/`, which the target prints at the end. The whole run of `.ci/run` on a fresh clone of commit bd25530, with an empty HOME, took 31 min 47 s on 8 cores and 226 CPU minutes (user time), over the 30 minutes and 200 CPU minutes that CI aims at. The high-pass deck now starts from a guess at every node (`make guess`) and the THD and function transients take coarser steps, which saved about 50 CPU minutes by measurement at typ, but the supply rejection at two codes with 20 samples, the stability step at the full-scale peak and the cap bank's benches and faults added about as much. It needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME` (by default `/opt/orfs/flow`) and the `signoff` command, which the project needs as a tool and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `cmfb`, `prtrack`, `capbank`, `pr_baseline`, and the top levels `preamp` and `preamp_baseline` around one shared `amplifier`, whose OTA and CMFB, with the boosters on the cascode gates, form `core` |
-| `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`) and the finger join of the extraction (`fingers.py`) |
+| `layout/` | one KLayout script a drawn block, their drawing primitives (`kit.py`), the finger join of the extraction (`fingers.py`) and the latch-up check (`latchup.py`) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and block benches |
 | `twill/` | measurements on what the benches write (THD, corners, noise, power, overshoot, settling), the dynamic-range model (`model.py`) and its bench (`model_bench.py`) |
 | `rtl/`, `tb/` | the gain sequencer in SystemVerilog and its Icarus testbenches with their runner |

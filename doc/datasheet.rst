@@ -271,6 +271,11 @@ on the block alone. The pictures are written by ``doc/layout_pictures.py`` (``ma
   common-centroid tuning mirror.
 - Baseline: one two-finger PMOS a side.
 
+Every part of each NMOS lies within 20 um of a substrate tie (LU.b). The kit's deck judges whole
+N+ Activ shapes only, so ``layout/latchup.py`` measures every part (``make latchup``). The farthest
+part lies 19.43 um from a tie in the OTA, 12.65 um in the CMFB and 14.00 um in the tracking
+pseudo-resistor, and the baseline has no NMOS (``make latchup`` at commit c5b9f14).
+
 .. figure:: layout_ota.png
 
    OTA.

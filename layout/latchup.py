@@ -83,7 +83,7 @@ def check(path):
     distance = farthest(devices, ties, dbu)
     parts = list((devices - reach(ties, LIMIT, dbu)).each())
     if not parts:
-        return True, f"{name}: LU.b: pass, farthest N+ Activ outside NWell {distance:.2f} um from a substrate tie"
+        return True, f"{name}: LU.b: pass, farthest {distance:.2f} um from a substrate tie"
     places = "; ".join(f"({p.bbox().left * dbu:.2f}, {p.bbox().bottom * dbu:.2f}, "
                        f"{p.bbox().right * dbu:.2f}, {p.bbox().top * dbu:.2f})" for p in parts)
     return False, (f"{name}: LU.b: FAIL, {len(parts)} parts of N+ Activ outside NWell over {LIMIT:g} um "

@@ -38,51 +38,37 @@ def check(*paths):
 
 
 def farthest(line):
-    return float(re.search(r"farthest (?:N\+ Activ outside NWell )?([0-9.]+) um", line).group(1))
+    return float(re.search(r"farthest ([0-9.]+) um", line).group(1))
 
 
-def test_strip_beyond_its_tie(tmp_path):
-    code, out, _ = check(layout("one_tie", tmp_path))
-    assert code == 1
-    assert "LU.b: FAIL, 1 parts" in out
-    assert farthest(out) == pytest.approx(30.0, abs=0.02)
+@pytest.mark.parametrize("case, code, distance", [
+    ("one_tie", 1, 30.0),
+    ("two_ties", 0, 19.5),
+    ("diagonal_near", 0, 14 * 2 ** 0.5),
+    ("diagonal_far", 1, 15 * 2 ** 0.5),  # within 20 um on each axis, so square sizing would pass it
+    ("near_part_first", 1, 36.0),
+    ("far_part_first", 1, 36.0),
+    ("n_in_well", 0, 11.0),
+])
+def test_farthest_part(tmp_path, case, code, distance):
+    result, out, _ = check(layout(case, tmp_path))
+    assert result == code
+    assert ("LU.b: pass" in out) == (code == 0)
+    assert farthest(out) == pytest.approx(distance, abs=0.02)
+
+
+def test_parts_beyond_the_limit_are_placed(tmp_path):
+    _, out, _ = check(layout("one_tie", tmp_path))
+    assert "1 parts" in out
     assert "(21.00, 0.00, 31.00, 1.00)" in out
-
-
-def test_strip_between_ties(tmp_path):
-    code, out, _ = check(layout("two_ties", tmp_path))
-    assert code == 0
-    assert "LU.b: pass" in out
-    assert farthest(out) == pytest.approx(19.5, abs=0.02)
-
-
-def test_distance_is_euclidean(tmp_path):
-    code, out, _ = check(layout("diagonal_near", tmp_path))
-    assert code == 0
-    assert farthest(out) == pytest.approx(14 * 2 ** 0.5, abs=0.02)
-    code, out, _ = check(layout("diagonal_far", tmp_path))
-    assert code == 1
-    assert farthest(out) == pytest.approx(15 * 2 ** 0.5, abs=0.02)
-
-
-@pytest.mark.parametrize("case", ["near_part_first", "far_part_first"])
-def test_farthest_of_two_parts_in_either_order(tmp_path, case):
-    code, out, _ = check(layout(case, tmp_path))
-    assert code == 1
+    _, out, _ = check(layout("far_part_first", tmp_path))
     assert "2 parts" in out
-    assert farthest(out) == pytest.approx(36.0, abs=0.02)
 
 
 def test_well_tie_is_no_substrate_tie(tmp_path):
     code, out, _ = check(layout("well_tie_only", tmp_path))
     assert code == 1
     assert "no substrate tie" in out
-
-
-def test_n_activ_in_well_is_left_out(tmp_path):
-    code, out, _ = check(layout("n_in_well", tmp_path))
-    assert code == 0
-    assert farthest(out) == pytest.approx(11.0, abs=0.02)
 
 
 def test_cell_without_nmos_passes(tmp_path):
